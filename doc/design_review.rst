@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan of the converter was checked against the specification before any circuit was drawn, by working concrete cases through it at the worst corner: headroom, range, stability and start-up with real loads, the logic's sequences and the run time of the longest simulation. Each finding below is a fault that was shown with a failing case. The plan was changed as stated, and the last column names the bench, test or make target that shows the case is handled. A cover that is not built yet is listed in `signoff/pending`. Severity is *serious* where the case breaks a row of the specification, *minor* otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss, 1.7 V, -10 C, inputs of -3.97 uA then +3.97 uA flip D1. With the reference pairs settled only 30 ns into the next phase, comparator 2 first integrates 9 to 58 fC of the wrong sign against 12.4 fC of signal and decides the stale sign.
+     - serious
+     - Phases of 225 ns with 25 ns gaps. D and the reference pairs settle within 20 ns inside the gap. The comparator input stays on its dummy until clk_cd rises. Decision target 170 ns at ss.
+     - ``ccmp_speed`` (2 FS opposite input in the previous period). ``dc_codes`` holds inputs 0.3 LSB beside the stage 2 thresholds right after an opposite D1, at every corner.
+   * - R2
+     - One FS sink per copy put a -4 uA common-mode step on the comparator inputs between auto-zero and comparison. The mismatch of the devices that absorb it, 22 to 40 nA at 1 sigma, was never cancelled.
+     - serious
+     - Each reference is an FS/2 source and an FS/2 sink crossed by D, which adds no common mode. The twin-copy auto-zero sees the same common mode as comparison.
+     - ``ccmp_offset``, fed from two sender copies through reference pairs, 40 seeds at each corner.
+   * - R3
+     - The offset between the pre-sample/hold copies A and B acts as comparator 1 offset (34 to 150 nA at 3 sigma), and the residue offset is 60 to 290 nA at 3 sigma. The linear sum reached 0.68 to 0.89 LSB against the 0.5 LSB DNL limit.
+     - serious
+     - Twin-copy auto-zero, so each comparator decides on the copy that the next CSHA samples. The carry budget was rebuilt term by term.
+     - ``make mc-front``: 40 seeds of pre_csh with CSHA 1, printing the copy A-B offset, the residue offset and the gain. Results in ``doc/monte-carlo-front.md``.
+   * - R4
+     - A gain error of 0.6 % in stages 2 to 6 widens codes 63 and 64 by 0.35 LSB, and 8 to 17 % of mismatch samples exceed the 0.5 LSB DNL limit.
+     - serious
+     - Design target of 0.15 % for every CSHA at every corner, mismatch included. The limit of the gain row stays 0.6 %.
+     - ``csha_gain`` prints the error against both figures at every corner.
+   * - R5
+     - Matching to 0.1 % puts up to 59 pF on a CSHA gate, a time constant of 0.5 to 1.2 us. A class-A branch at full scale loses two thirds of its gm.
+     - serious
+     - Regulated sample loops, units of about 125 um2 (0.15 %), bias at least 1.6 times the peak branch signal, power rebuilt at 810 uA.
+     - ``sample_loop``, ``csha_gain`` after an opposite full-scale sample, the ``power`` row.
+   * - R6
+     - Twelve reference sinks put 65 to 76 pF on vrn. The 8 uA master slews it for 6 us, so the first good code came 12 to 20 samples after the supply ramp.
+     - serious
+     - ref_master drives the bus from a 5x mirror of the master. The power-up row counts from the first sample after the ramp and allows 10 samples.
+     - ``power_up`` at every corner, printing vrn against time.
+   * - R7
+     - An NMOS S1 with its gate at 1.7 V has 0.07 to 0.13 V of overdrive at a 0.8 V node at ss, while an NMOS Gm pair needs its gates at 0.71 to 0.94 V.
+     - serious
+     - Sampled and stored gates sit within 0.5 V of a rail.
+     - ``ccmp_op`` at ss, recorded in ``doc/ccmp-operating-point.md``. ``az_loop`` at ss.
+   * - R8
+     - Rm1 integrates, so a ramp that crosses zero at t0 flips the comparator near 2 t0, and a ramp bench reports the ramp's start instead of the offset.
+     - serious
+     - ``ccmp_offset`` clocks the comparator at its real phases with one DC input a period and bisects from both sides.
+     - ``ccmp_offset_known``: 40 nA added at the input must read 40 +- 2 nA, and -40 nA when swapped.
+   * - R9
+     - The latency was stated as about 6 periods. D7 is captured on the fifth rising edge of clk_logic after the sample, and a staircase paired one period off misreads every code by 5.6 LSB.
+     - serious
+     - The latency is stated once (fifth rising edge after the sampling edge) and used by bit_align and every bench.
+     - ``align_bench`` checks the latency exactly. ``tests/test_adcmeas.py`` shows that a one-period shift fails the DC code check.
+   * - R10
+     - A 1/gm input modulated by 80 % against the 5 pF sensor gives HD3 of -30 to -47 dBc at 937.5 kHz. Parking the input at another voltage in hold gives 0.6 to 4.8 LSB of gain error.
+     - serious
+     - Regulated input below 700 ohm over the swing, held at one voltage in both phases.
+     - ``pre_csh_hd3`` at every corner. ``dc_codes`` at the ends of the range.
+   * - R11
+     - Stage 6's copy A had no receiver, so its line ran to a rail.
+     - minor
+     - Comparator 7 uses it in auto-zero and a dummy receiver takes it in the other phase.
+     - ``dc_codes`` prints the lowest and highest voltage of every line.
+   * - R12
+     - The noise bench simulated pre_csh tracking while CSHA 1 sampled, a state that never occurs.
+     - minor
+     - Two .noise runs summed in power. The hold noise of CSHA 1 sampled by CSHA 2 is in the budget.
+     - ``front_noise`` prints both parts.
+   * - R13
+     - Opening S4 later absorbs little of S1's charge, because the second loop settles over microseconds.
+     - minor
+     - C1 is sized so that Gm1 Qinj1 / C1 stays under 5 nA, with dummy switches. The delay only orders the switches.
+     - The mean of ``ccmp_offset`` at every corner.
+   * - R14
+     - About 900 transistors and 600 time points a period make a 64-sample tone run 36 minutes on one thread.
+     - minor
+     - The tone row uses 32 coherent samples, and the run-time table was rebuilt.
+     - The CPU time of ``dc_codes`` at tt, recorded in the README.
