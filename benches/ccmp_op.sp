@@ -1,0 +1,520 @@
+Comparator operating point in auto-zero and compare
+.param strobe_width=224n
+.csparam vdd_level={vdd}
+
+* feed the comparator from its own source
+Vdd vdd 0 {vdd}
+Vdd_dut vdd_dut 0 {vdd}
+Vss vss 0 0
+
+* make the bias bus from the 8 uA master
+Imaster vss master_src 8u
+Rmaster master_src vss 10Meg
+Vmaster master_src imaster 0
+Xmaster imaster vbn vcn vbp vcp vrn vrnc vrp vrpc vdd vss ref_master
+
+* load the bus like the rest of the converter
+Cvbn vbn vss 5p
+Cvcn vcn vss 1.5p
+Cvbp vbp vss 10p
+Cvcp vcp vss 3p
+
+* drive the clocks, auto-zero on phi2 and compare on phi1
+Vphi2 phi2_src vss PULSE({vdd} 0 224.5n 1n 1n 274n 500n)
+Vphi1 phi1_src vss PULSE(0 {vdd} 249.5n 1n 1n {strobe_width} 500n)
+Rphi2 phi2_src phi2 100
+Rphi1 phi1_src phi1 100
+Xclocks phi1 phi2 clk_c p1b clk_cd p1db clk_a clk_rx clk_ad p2db vdd vss phase_gen
+
+* load the clocks like the other blocks on them
+Cclk_c clk_c vss 300f
+Cclk_a clk_a vss 300f
+Cclk_cd clk_cd vss 200f
+Cclk_ad clk_ad vss 200f
+
+* bias the sender sinks
+* Long devices keep the two copies about as well matched as in a real CSHA.
+Isender_vn vdd sender_vn 14u
+Rsender_vn vdd sender_vn 10Meg
+Xsender_vn_cas sender_vn vcn sender_vn_mid vss sky130_fd_pr__nfet_01v8 W=56 L=1 ad=16.24 as=16.24 pd=112.6 ps=112.6
+Xsender_vn sender_vn_mid sender_vn vss vss sky130_fd_pr__nfet_01v8 W=56 L=8 ad=16.24 as=16.24 pd=112.6 ps=112.6
+
+* step the held sender currents early in auto-zero, while the sender tracks
+Isig_p gate_p vss 18u
+Isig_n gate_n vss 10u
+Rsig_p gate_p vss 10Meg
+Rsig_n gate_n vss 10Meg
+Xhold_cas_p gate_p vcp hold_mid_p vdd sky130_fd_pr__pfet_01v8 W=28 L=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+Xhold_p hold_mid_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 W=56 L=4 ad=16.24 as=16.24 pd=112.6 ps=112.6
+Xhold_cas_n gate_n vcp hold_mid_n vdd sky130_fd_pr__pfet_01v8 W=28 L=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+Xhold_n hold_mid_n gate_n vdd vdd sky130_fd_pr__pfet_01v8 W=56 L=4 ad=16.24 as=16.24 pd=112.6 ps=112.6
+
+* hold the previous stage's decision at one
+Vref_d ref_d_src vss {vdd}
+Vref_db ref_db_src vss 0
+Rref_d ref_d_src ref_d 100
+Rref_db ref_db_src ref_db 100
+
+* build copy A of the sender
+* Each line carries its held current less a 14 uA bias sink and one side of its
+* reference pair (sink on p, source on n), which leaves half the input on it.
+Xa_src_p a_sp gate_p vdd vdd sky130_fd_pr__pfet_01v8 W=56 L=4 ad=16.24 as=16.24 pd=112.6 ps=112.6
+Xa_cas_p a_out_p vcp a_sp vdd sky130_fd_pr__pfet_01v8 W=28 L=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+Xa_snk_p a_kp sender_vn vss vss sky130_fd_pr__nfet_01v8 W=56 L=8 ad=16.24 as=16.24 pd=112.6 ps=112.6
+Xa_sncas_p a_out_p vcn a_kp vss sky130_fd_pr__nfet_01v8 W=14 L=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+Xa_src_n a_sn gate_n vdd vdd sky130_fd_pr__pfet_01v8 W=56 L=4 ad=16.24 as=16.24 pd=112.6 ps=112.6
+Xa_cas_n a_out_n vcp a_sn vdd sky130_fd_pr__pfet_01v8 W=28 L=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+Xa_snk_n a_kn sender_vn vss vss sky130_fd_pr__nfet_01v8 W=56 L=8 ad=16.24 as=16.24 pd=112.6 ps=112.6
+Xa_sncas_n a_out_n vcn a_kn vss sky130_fd_pr__nfet_01v8 W=14 L=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+Xa_ref a_out_p a_out_n ref_d ref_db vrp vrpc vrn vrnc vdd vss ref_slave
+
+* meter copy A ahead of every receiver
+Vmeter_ap a_out_p line_ap 0
+Vmeter_an a_out_n line_an 0
+
+* build copy B of the sender
+Xb_src_p b_sp gate_p vdd vdd sky130_fd_pr__pfet_01v8 W=56 L=4 ad=16.24 as=16.24 pd=112.6 ps=112.6
+Xb_cas_p line_bp vcp b_sp vdd sky130_fd_pr__pfet_01v8 W=28 L=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+Xb_snk_p b_kp sender_vn vss vss sky130_fd_pr__nfet_01v8 W=56 L=8 ad=16.24 as=16.24 pd=112.6 ps=112.6
+Xb_sncas_p line_bp vcn b_kp vss sky130_fd_pr__nfet_01v8 W=14 L=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+Xb_src_n b_sn gate_n vdd vdd sky130_fd_pr__pfet_01v8 W=56 L=4 ad=16.24 as=16.24 pd=112.6 ps=112.6
+Xb_cas_n line_bn vcp b_sn vdd sky130_fd_pr__pfet_01v8 W=28 L=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+Xb_snk_n b_kn sender_vn vss vss sky130_fd_pr__nfet_01v8 W=56 L=8 ad=16.24 as=16.24 pd=112.6 ps=112.6
+Xb_sncas_n line_bn vcn b_kn vss sky130_fd_pr__nfet_01v8 W=14 L=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+Xb_ref line_bp line_bn ref_d ref_db vrp vrpc vrn vrnc vdd vss ref_slave
+
+* add wire loads
+Cw_ap line_ap vss 15f
+Cw_an line_an vss 15f
+Cw_bp line_bp vss 15f
+Cw_bn line_bn vss 15f
+Cw_d d vss 30f
+Cw_db db vss 30f
+
+* load copy A with the next CSHA input outside auto-zero
+Xrx_sw_p line_ap clk_rx rx_p vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xrx_sw_n line_an clk_rx rx_n vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xrx_src_p rx_sp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xrx_cas_p rx_p vcp rx_sp vdd sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xrx_diode_p rx_p rx_p vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xrx_src_n rx_sn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xrx_cas_n rx_n vcp rx_sn vdd sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xrx_diode_n rx_n rx_n vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* place the comparator
+Xdut line_bp line_bn line_ap line_an d db clk_c clk_cd clk_a clk_ad vbn vcn vbp vcp vdd_dut vss ccmp
+
+.control
+
+* save what the headroom needs
+* Device values need the schematic, because signoff renumbers extracted devices.
+save @m.xdut.xaz_inv_n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xaz_inv_n.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xaz_inv_p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xaz_inv_p.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xaz_buf_n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xaz_buf_n.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xaz_buf_p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xaz_buf_p.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xaz_late_n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xaz_late_n.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xaz_late_p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xaz_late_p.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xazd_inv_n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xazd_inv_n.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xazd_inv_p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xazd_inv_p.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xazd_buf_n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xazd_buf_n.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xazd_buf_p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xazd_buf_p.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xazd_late_n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xazd_late_n.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xazd_late_p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xazd_late_p.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xstrobe_inv_n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xstrobe_inv_n.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xstrobe_inv_p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xstrobe_inv_p.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xstrobe_buf_n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xstrobe_buf_n.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xstrobe_buf_p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xstrobe_buf_p.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xlate_nand_n1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlate_nand_n1.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xlate_nand_n2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlate_nand_n2.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xlate_nand_p1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xlate_nand_p1.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xlate_nand_p2.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xlate_nand_p2.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xsteer_nand_n1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xsteer_nand_n1.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xsteer_nand_n2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xsteer_nand_n2.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xsteer_nand_p1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xsteer_nand_p1.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xsteer_nand_p2.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xsteer_nand_p2.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xsteer_inv_n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xsteer_inv_n.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xsteer_inv_p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xsteer_inv_p.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xsw_bp_in.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xsw_bp_in.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xsw_bn_in.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xsw_bn_in.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xsw_an_in.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xsw_an_in.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xsw_ap_in.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xsw_ap_in.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xsw_bp_dummy.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xsw_bp_dummy.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xsw_bn_dummy.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xsw_bn_dummy.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcatch_bias_src.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcatch_bias_src.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xcatch_bias_upper.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcatch_bias_upper.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcatch_bias_lower.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcatch_bias_lower.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xdummy_src.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xdummy_src.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xdummy_cas.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xdummy_cas.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xdummy_diode.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xdummy_diode.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xdummy_catch.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xdummy_catch.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xin_src_p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xin_src_p.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xin_cas_p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xin_cas_p.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xin_diode_p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xin_diode_p.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xin_catch_p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xin_catch_p.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xin_copy_p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xin_copy_p.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xin_src_n.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xin_src_n.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xin_cas_n.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xin_cas_n.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xin_diode_n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xin_diode_n.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xin_catch_n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xin_catch_n.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xin_copy_n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xin_copy_n.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xrm1_load_p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xrm1_load_p.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xgm1_p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xgm1_p.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xs1_p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xs1_p.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xs1_dummy_p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xs1_dummy_p.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xrm1_load_n.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xrm1_load_n.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xgm1_n.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xgm1_n.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xs1_n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xs1_n.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xs1_dummy_n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xs1_dummy_n.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xtail_sink_cas.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xtail_sink_cas.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xtail_sink.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xtail_sink.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xtail_diode.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xtail_diode.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xgm2_src.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xgm2_src.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xgm2_p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xgm2_p.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xgm2_n.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xgm2_n.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xfold_p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xfold_p.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xfold_n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xfold_n.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xfold_copy_p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xfold_copy_p.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xfold_copy_n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xfold_copy_n.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xrm3_load_p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xrm3_load_p.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xrm3_load_n.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xrm3_load_n.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xgm3_p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xgm3_p.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xgm3_n.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xgm3_n.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xs4_p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xs4_p.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xs4_n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xs4_n.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xs4_dummy_p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xs4_dummy_p.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xs4_dummy_n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xs4_dummy_n.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xlatch_tail.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xlatch_tail.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xlatch_in_p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xlatch_in_p.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xlatch_in_n.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xlatch_in_n.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xlatch_pcross_p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xlatch_pcross_p.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xlatch_pcross_n.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xlatch_pcross_n.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xlatch_ncross_p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlatch_ncross_p.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xlatch_ncross_n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlatch_ncross_n.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xlatch_reset_p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlatch_reset_p.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xlatch_reset_n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlatch_reset_n.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xlatch_clear_p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlatch_clear_p.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xlatch_clear_n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlatch_clear_n.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xhold_q_n1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xhold_q_n1.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xhold_q_n2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xhold_q_n2.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xhold_q_p1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xhold_q_p1.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xhold_q_p2.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xhold_q_p2.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xhold_qb_n1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xhold_qb_n1.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xhold_qb_n2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xhold_qb_n2.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xhold_qb_p1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xhold_qb_p1.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xhold_qb_p2.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xhold_qb_p2.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xd_n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xd_n.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xd_p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xd_p.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xdb_n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xdb_n.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xdb_p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xdb_p.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xs1_p.msky130_fd_pr__nfet_01v8[gds] @m.xdut.xs1_n.msky130_fd_pr__nfet_01v8[gds]
+save v(xdut.x_p) v(xdut.x_n) v(xdut.dummy) v(xdut.n1_p) v(xdut.n3_p) v(xdut.g1_p) v(xdut.g3_p)
+tran 0.5n 1u
+
+* print the headroom of every device late in auto-zero and late in compare
+let headroom = abs(@m.xdut.xaz_inv_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xaz_inv_n.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran az_inv_n_az find headroom at=700n
+meas tran az_inv_n_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xaz_inv_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xaz_inv_p.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran az_inv_p_az find headroom at=700n
+meas tran az_inv_p_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xaz_buf_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xaz_buf_n.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran az_buf_n_az find headroom at=700n
+meas tran az_buf_n_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xaz_buf_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xaz_buf_p.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran az_buf_p_az find headroom at=700n
+meas tran az_buf_p_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xaz_late_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xaz_late_n.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran az_late_n_az find headroom at=700n
+meas tran az_late_n_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xaz_late_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xaz_late_p.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran az_late_p_az find headroom at=700n
+meas tran az_late_p_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xazd_inv_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xazd_inv_n.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran azd_inv_n_az find headroom at=700n
+meas tran azd_inv_n_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xazd_inv_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xazd_inv_p.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran azd_inv_p_az find headroom at=700n
+meas tran azd_inv_p_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xazd_buf_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xazd_buf_n.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran azd_buf_n_az find headroom at=700n
+meas tran azd_buf_n_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xazd_buf_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xazd_buf_p.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran azd_buf_p_az find headroom at=700n
+meas tran azd_buf_p_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xazd_late_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xazd_late_n.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran azd_late_n_az find headroom at=700n
+meas tran azd_late_n_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xazd_late_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xazd_late_p.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran azd_late_p_az find headroom at=700n
+meas tran azd_late_p_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xstrobe_inv_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xstrobe_inv_n.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran strobe_inv_n_az find headroom at=700n
+meas tran strobe_inv_n_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xstrobe_inv_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xstrobe_inv_p.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran strobe_inv_p_az find headroom at=700n
+meas tran strobe_inv_p_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xstrobe_buf_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xstrobe_buf_n.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran strobe_buf_n_az find headroom at=700n
+meas tran strobe_buf_n_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xstrobe_buf_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xstrobe_buf_p.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran strobe_buf_p_az find headroom at=700n
+meas tran strobe_buf_p_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xlate_nand_n1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xlate_nand_n1.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran late_nand_n1_az find headroom at=700n
+meas tran late_nand_n1_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xlate_nand_n2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xlate_nand_n2.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran late_nand_n2_az find headroom at=700n
+meas tran late_nand_n2_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xlate_nand_p1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xlate_nand_p1.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran late_nand_p1_az find headroom at=700n
+meas tran late_nand_p1_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xlate_nand_p2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xlate_nand_p2.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran late_nand_p2_az find headroom at=700n
+meas tran late_nand_p2_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xsteer_nand_n1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xsteer_nand_n1.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran steer_nand_n1_az find headroom at=700n
+meas tran steer_nand_n1_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xsteer_nand_n2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xsteer_nand_n2.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran steer_nand_n2_az find headroom at=700n
+meas tran steer_nand_n2_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xsteer_nand_p1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xsteer_nand_p1.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran steer_nand_p1_az find headroom at=700n
+meas tran steer_nand_p1_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xsteer_nand_p2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xsteer_nand_p2.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran steer_nand_p2_az find headroom at=700n
+meas tran steer_nand_p2_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xsteer_inv_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xsteer_inv_n.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran steer_inv_n_az find headroom at=700n
+meas tran steer_inv_n_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xsteer_inv_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xsteer_inv_p.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran steer_inv_p_az find headroom at=700n
+meas tran steer_inv_p_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xsw_bp_in.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xsw_bp_in.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran sw_bp_in_az find headroom at=700n
+meas tran sw_bp_in_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xsw_bn_in.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xsw_bn_in.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran sw_bn_in_az find headroom at=700n
+meas tran sw_bn_in_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xsw_an_in.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xsw_an_in.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran sw_an_in_az find headroom at=700n
+meas tran sw_an_in_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xsw_ap_in.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xsw_ap_in.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran sw_ap_in_az find headroom at=700n
+meas tran sw_ap_in_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xsw_bp_dummy.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xsw_bp_dummy.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran sw_bp_dummy_az find headroom at=700n
+meas tran sw_bp_dummy_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xsw_bn_dummy.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xsw_bn_dummy.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran sw_bn_dummy_az find headroom at=700n
+meas tran sw_bn_dummy_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xcatch_bias_src.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcatch_bias_src.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran catch_bias_src_az find headroom at=700n
+meas tran catch_bias_src_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xcatch_bias_upper.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcatch_bias_upper.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran catch_bias_upper_az find headroom at=700n
+meas tran catch_bias_upper_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xcatch_bias_lower.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcatch_bias_lower.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran catch_bias_lower_az find headroom at=700n
+meas tran catch_bias_lower_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xdummy_src.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xdummy_src.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran dummy_src_az find headroom at=700n
+meas tran dummy_src_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xdummy_cas.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xdummy_cas.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran dummy_cas_az find headroom at=700n
+meas tran dummy_cas_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xdummy_diode.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xdummy_diode.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran dummy_diode_az find headroom at=700n
+meas tran dummy_diode_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xdummy_catch.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xdummy_catch.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran dummy_catch_az find headroom at=700n
+meas tran dummy_catch_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xin_src_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xin_src_p.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran in_src_p_az find headroom at=700n
+meas tran in_src_p_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xin_cas_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xin_cas_p.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran in_cas_p_az find headroom at=700n
+meas tran in_cas_p_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xin_diode_p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xin_diode_p.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran in_diode_p_az find headroom at=700n
+meas tran in_diode_p_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xin_catch_p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xin_catch_p.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran in_catch_p_az find headroom at=700n
+meas tran in_catch_p_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xin_copy_p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xin_copy_p.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran in_copy_p_az find headroom at=700n
+meas tran in_copy_p_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xin_src_n.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xin_src_n.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran in_src_n_az find headroom at=700n
+meas tran in_src_n_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xin_cas_n.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xin_cas_n.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran in_cas_n_az find headroom at=700n
+meas tran in_cas_n_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xin_diode_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xin_diode_n.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran in_diode_n_az find headroom at=700n
+meas tran in_diode_n_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xin_catch_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xin_catch_n.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran in_catch_n_az find headroom at=700n
+meas tran in_catch_n_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xin_copy_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xin_copy_n.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran in_copy_n_az find headroom at=700n
+meas tran in_copy_n_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xrm1_load_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xrm1_load_p.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran rm1_load_p_az find headroom at=700n
+meas tran rm1_load_p_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xgm1_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xgm1_p.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran gm1_p_az find headroom at=700n
+meas tran gm1_p_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xs1_p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xs1_p.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran s1_p_az find headroom at=700n
+meas tran s1_p_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xs1_dummy_p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xs1_dummy_p.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran s1_dummy_p_az find headroom at=700n
+meas tran s1_dummy_p_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xrm1_load_n.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xrm1_load_n.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran rm1_load_n_az find headroom at=700n
+meas tran rm1_load_n_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xgm1_n.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xgm1_n.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran gm1_n_az find headroom at=700n
+meas tran gm1_n_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xs1_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xs1_n.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran s1_n_az find headroom at=700n
+meas tran s1_n_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xs1_dummy_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xs1_dummy_n.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran s1_dummy_n_az find headroom at=700n
+meas tran s1_dummy_n_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xtail_sink_cas.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xtail_sink_cas.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran tail_sink_cas_az find headroom at=700n
+meas tran tail_sink_cas_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xtail_sink.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xtail_sink.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran tail_sink_az find headroom at=700n
+meas tran tail_sink_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xtail_diode.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xtail_diode.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran tail_diode_az find headroom at=700n
+meas tran tail_diode_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xgm2_src.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xgm2_src.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran gm2_src_az find headroom at=700n
+meas tran gm2_src_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xgm2_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xgm2_p.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran gm2_p_az find headroom at=700n
+meas tran gm2_p_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xgm2_n.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xgm2_n.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran gm2_n_az find headroom at=700n
+meas tran gm2_n_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xfold_p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xfold_p.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran fold_p_az find headroom at=700n
+meas tran fold_p_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xfold_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xfold_n.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran fold_n_az find headroom at=700n
+meas tran fold_n_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xfold_copy_p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xfold_copy_p.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran fold_copy_p_az find headroom at=700n
+meas tran fold_copy_p_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xfold_copy_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xfold_copy_n.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran fold_copy_n_az find headroom at=700n
+meas tran fold_copy_n_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xrm3_load_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xrm3_load_p.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran rm3_load_p_az find headroom at=700n
+meas tran rm3_load_p_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xrm3_load_n.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xrm3_load_n.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran rm3_load_n_az find headroom at=700n
+meas tran rm3_load_n_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xgm3_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xgm3_p.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran gm3_p_az find headroom at=700n
+meas tran gm3_p_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xgm3_n.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xgm3_n.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran gm3_n_az find headroom at=700n
+meas tran gm3_n_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xs4_p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xs4_p.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran s4_p_az find headroom at=700n
+meas tran s4_p_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xs4_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xs4_n.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran s4_n_az find headroom at=700n
+meas tran s4_n_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xs4_dummy_p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xs4_dummy_p.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran s4_dummy_p_az find headroom at=700n
+meas tran s4_dummy_p_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xs4_dummy_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xs4_dummy_n.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran s4_dummy_n_az find headroom at=700n
+meas tran s4_dummy_n_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xlatch_tail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xlatch_tail.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran latch_tail_az find headroom at=700n
+meas tran latch_tail_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xlatch_in_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xlatch_in_p.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran latch_in_p_az find headroom at=700n
+meas tran latch_in_p_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xlatch_in_n.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xlatch_in_n.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran latch_in_n_az find headroom at=700n
+meas tran latch_in_n_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xlatch_pcross_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xlatch_pcross_p.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran latch_pcross_p_az find headroom at=700n
+meas tran latch_pcross_p_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xlatch_pcross_n.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xlatch_pcross_n.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran latch_pcross_n_az find headroom at=700n
+meas tran latch_pcross_n_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xlatch_ncross_p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xlatch_ncross_p.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran latch_ncross_p_az find headroom at=700n
+meas tran latch_ncross_p_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xlatch_ncross_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xlatch_ncross_n.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran latch_ncross_n_az find headroom at=700n
+meas tran latch_ncross_n_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xlatch_reset_p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xlatch_reset_p.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran latch_reset_p_az find headroom at=700n
+meas tran latch_reset_p_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xlatch_reset_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xlatch_reset_n.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran latch_reset_n_az find headroom at=700n
+meas tran latch_reset_n_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xlatch_clear_p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xlatch_clear_p.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran latch_clear_p_az find headroom at=700n
+meas tran latch_clear_p_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xlatch_clear_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xlatch_clear_n.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran latch_clear_n_az find headroom at=700n
+meas tran latch_clear_n_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xhold_q_n1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xhold_q_n1.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran hold_q_n1_az find headroom at=700n
+meas tran hold_q_n1_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xhold_q_n2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xhold_q_n2.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran hold_q_n2_az find headroom at=700n
+meas tran hold_q_n2_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xhold_q_p1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xhold_q_p1.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran hold_q_p1_az find headroom at=700n
+meas tran hold_q_p1_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xhold_q_p2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xhold_q_p2.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran hold_q_p2_az find headroom at=700n
+meas tran hold_q_p2_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xhold_qb_n1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xhold_qb_n1.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran hold_qb_n1_az find headroom at=700n
+meas tran hold_qb_n1_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xhold_qb_n2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xhold_qb_n2.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran hold_qb_n2_az find headroom at=700n
+meas tran hold_qb_n2_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xhold_qb_p1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xhold_qb_p1.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran hold_qb_p1_az find headroom at=700n
+meas tran hold_qb_p1_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xhold_qb_p2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xhold_qb_p2.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran hold_qb_p2_az find headroom at=700n
+meas tran hold_qb_p2_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xd_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xd_n.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran d_n_az find headroom at=700n
+meas tran d_n_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xd_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xd_p.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran d_p_az find headroom at=700n
+meas tran d_p_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xdb_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xdb_n.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran db_n_az find headroom at=700n
+meas tran db_n_cmp find headroom at=950n
+let headroom = abs(@m.xdut.xdb_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xdb_p.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran db_p_az find headroom at=700n
+meas tran db_p_cmp find headroom at=950n
+
+* read the storage switch and the input nodes
+let s1_resistance = 1 / @m.xdut.xs1_p.msky130_fd_pr__nfet_01v8[gds]
+meas tran s1_ron_ohm find s1_resistance at=700n
+meas tran x_p_az_v find v(xdut.x_p) at=700n
+meas tran x_p_cmp_v find v(xdut.x_p) at=950n
+meas tran dummy_cmp_v find v(xdut.dummy) at=950n
+meas tran n1_p_az_v find v(xdut.n1_p) at=700n
+meas tran n3_p_az_v find v(xdut.n3_p) at=700n
+meas tran g1_p_az_v find v(xdut.g1_p) at=700n
+meas tran g3_p_az_v find v(xdut.g3_p) at=700n
+.endc
+.end
