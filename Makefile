@@ -34,7 +34,8 @@ check: test cosim
 
 # convert the DC staircase at one corner and print the codes
 convert: cosim
-	signoff sim signoff/adc.toml dc_codes --corner $(CORNER)
+	@signoff sim signoff/adc.toml dc_codes --corner $(CORNER); status=$$?; \
+	  cat $(BUILD)/signoff/adc.sim.dc_codes/spec/dc_codes/$(CORNER)/post.log; exit $$status
 
 # run the bit-alignment testbench in Icarus
 align-bench:
@@ -48,7 +49,7 @@ align-flow:
 
 # pre_csh with CSHA 1 over 40 mismatch seeds at typical (copy A-B offset, residue offset, gain)
 mc-front:
-	signoff sim records/records.toml csha_gain --corner tt --samples 40 | tee $(BUILD)/mc-front.log
+	signoff sim records/records.toml csha_gain --corner tt --samples 40 -j 4 | tee $(BUILD)/mc-front.log
 
 # comparator operating point at the slow corner, every device's saturation margin
 ccmp-op:

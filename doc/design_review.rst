@@ -82,3 +82,38 @@ The plan of the converter was checked against the specification before any circu
      - minor
      - The tone row uses 32 coherent samples, and the run-time table was rebuilt.
      - The CPU time of ``dc_codes`` at tt, recorded in the README.
+
+Second review
+-------------
+
+A second reading of the plan found four more cases. Each was checked against the circuits as built, by the shortest simulation that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Id
+     - Failing case
+     - Status
+     - Fix
+     - Covered by
+   * - S1
+     - The 1.6x bias rule leaves about 12 uA of the 76 uA CSHA budget for the loop amplifiers. A full-scale reversal moves a matched holding gate by about 0.26 V, and two 5 pF gates need 2.6 pC, which takes 220 ns with all 12 uA.
+     - still open
+     - The sample loop is regulated and drives the holding gate from a folded conveyor. The CSHA now draws 127 uA, over its budget, and still leaves 0.9 to 1.9 % of a full-scale step in the next held sample.
+     - ``csha_gain`` prints ``gain_error_step_pct``, held by the project row ``csha_gain_after_step`` (listed in ``signoff/pending``).
+   * - S2
+     - Every transistor bench but the typical tone uses DC inputs, so pre_csh distortion at 937.5 kHz and incomplete CSHA settling reach no row at the slow and fast corners.
+     - fixed for the transistors; the model is not built yet
+     - ``pre_csh_hd3`` runs a full-scale 937.5 kHz tone through pre_csh at every corner, and ``csha_gain`` repeats each input after an opposite full-scale sample. Both are rows of the project. The fitted distortion and memory terms belong in the model.
+     - Project rows ``pre_csh_hd3`` and ``csha_gain_after_step`` at every corner.
+   * - S3
+     - Copy A has two receivers. A dummy in the idle CSHA input takes part of copy A while the comparator auto-zeroes on it.
+     - fixed
+     - The CSHA owns the steering of copy A. Its input takes the lines while it samples and is disconnected while it holds, when the comparator auto-zeroes on copy A. The lines go to the CSHA's own dummy only in the gaps.
+     - ``ccmp_offset`` loads copy A with the idle CSHA input. ``dc_codes`` prints the voltage range of every line.
+   * - S4
+     - The latch is strobed at the fall of clk_c, at least 210 ns after the comparison starts, so a bench at the real phases cannot see a decision within 200 ns.
+     - fixed
+     - ``ccmp_speed`` moves the strobe earlier and searches for the earliest strobe that gives the right decision for both signs, after a full-scale opposite input.
+     - ``ccmp_speed`` prints ``resolve_ns`` from the rise of clk_cd to a valid d.

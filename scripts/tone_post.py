@@ -23,7 +23,8 @@ def main():
         record = pairs[arguments.skip:arguments.skip + arguments.count]
         if len(record) != arguments.count:
             raise MeasurementError(f"{len(record)} samples with codes, {arguments.count} expected")
-        errors = code_errors(record)
+        # refuse a record with an invalid code
+        code_errors(record)
         sndr = sndr_db([code for _, _, code, _ in record], arguments.bin)
     except MeasurementError as error:
         print(f"tone_post: {error}", file=sys.stderr)
@@ -31,7 +32,6 @@ def main():
 
     # report
     print("codes: " + " ".join(str(code) for _, _, code, _ in record))
-    print(f"max_code_error_lsb = {max(abs(error) for error in errors)}")
     print(f"sndr_db = {sndr:.2f}")
     return 0
 

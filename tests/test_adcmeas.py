@@ -147,3 +147,49 @@ def test_settle_count_fails_when_never_settled():
         adcmeas.settle_count([0, 0, 3])
     with pytest.raises(adcmeas.MeasurementError):
         adcmeas.settle_count([])
+
+
+def test_tone_post_known_answer_and_bad_input(tmp_path):
+    count, tone = 32, 15
+    phase = 2 * math.pi * tone * np.arange(count) / count + 0.3
+    inputs = list(0.99 * 8e-6 * np.sin(phase))
+    codes = [adcmeas.ideal_code(value) for value in inputs]
+    good = tmp_path / "tone.dat"
+    write_record(good, inputs, codes)
+    script = os.path.join(SCRIPTS, "tone_post.py")
+    result = subprocess.run([sys.executable, script, "--data", str(good), "--count", "32", "--bin", "15"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    sndr = float(result.stdout.split("sndr_db = ")[1].split()[0])
+    assert 41.0 < sndr < 47.0
+    # a record that is one sample short must fail
+    short = tmp_path / "short.dat"
+    write_record(short, inputs[:31], codes[:31])
+    result = subprocess.run([sys.executable, script, "--data", str(short), "--count", "32", "--bin", "15"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "sndr_db" not in result.stdout
+
+
+def test_power_up_post_counts_from_the_ramp(tmp_path):
+    codes = [90] * 24
+    inputs = centres(codes)
+    shown = [20, 127, 95, 91] + codes[4:]
+    path = tmp_path / "power_up.dat"
+    write_record(path, inputs, shown)
+    script = os.path.join(SCRIPTS, "power_up_post.py")
+    result = subprocess.run([sys.executable, script, "--data", str(path), "--ramp-end", "0", "--minimum", "20"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "settle_samples = 3" in result.stdout
+    # counting from a later ramp end leaves out the first wrong samples
+    result = subprocess.run([sys.executable, script, "--data", str(path), "--ramp-end", "1.1e-6", "--minimum", "20"],
+                            capture_output=True, text=True)
+    assert "settle_samples = 1" in result.stdout
+    # a converter that never settles must fail
+    stuck = tmp_path / "stuck.dat"
+    write_record(stuck, inputs, [94] * 24)
+    result = subprocess.run([sys.executable, script, "--data", str(stuck), "--ramp-end", "0", "--minimum", "20"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "settle_samples" not in result.stdout

@@ -1,21 +1,81 @@
 # 7-bit 2 MS/s current-mode pipelined ADC
 
-This IP digitizes a differential sensor current of ±8 µA full scale (1 LSB = 125 nA) at 2 MS/s on SKY130 1.8 V devices. A cascoded pre-sample/hold feeds seven 1-bit nonrestoring stages without redundancy, the last of them a comparator only. Each stage doubles its held residue in a current sample/hold amplifier (CSHA) whose gain of two is set by device ratios, and subtracts or adds full scale through a reference pair that is crossed by the stage decision. Each comparator cancels its own offset in the current domain with Rm-Gm auto-zero loops and no floating capacitor. The design follows the reference nonrestoring algorithm of C.-Y. Wu, C.-C. Chen and J.-J. Cho, "A CMOS Transistor-Only 8-b 4.5-Ms/s Pipelined Analog-to-Digital Converter Using Fully-Differential Current-Mode Circuit Techniques" (Sections II to IV).
+This IP digitizes a differential sensor current of ±8 µA full scale (1 LSB = 125 nA) at 2 MS/s on SKY130 1.8 V devices (nfet_01v8, pfet_01v8 and cap_mim_m3_1). A cascoded pre-sample/hold feeds seven 1-bit nonrestoring stages without redundancy, the last of them a comparator only. Each stage doubles its held residue in a current sample/hold amplifier (CSHA) whose gain of two is set by device ratios and held on MIM capacitors, and subtracts or adds full scale through reference pairs that the stage decision crosses onto the lines. Each comparator cancels its own offset in the current domain with two Rm-Gm auto-zero loops and no floating capacitor. In auto-zero it takes copy B of its sender together with copy A crossed, so it decides on the copy that the next CSHA samples. The design follows the reference nonrestoring algorithm and the offset-canceled comparator of C.-Y. Wu, C.-C. Chen and J.-J. Cho, "A CMOS Transistor-Only 8-b 4.5-Ms/s Pipelined Analog-to-Digital Converter Using Fully-Differential Current-Mode Circuit Techniques" (Sections II to IV).
 
-## Status
+```
+            copy A                 copy A                          copy A
+ inp/inn  +--------+  a1  +--------+  a2  +--------+      a6  +-------------+
+ -------->| pre_csh|----->| csha 1 |----->| csha 2 |-- ... -->| dummy_rx    |
+          |        |--+   |        |--+   |        |--+       +-------------+
+          +--------+  |b1 +--------+  |b2 +--------+  |b6
+               copy B |    ^ ref A,B  |    ^ ref A,B  |
+                      v    | (d1)     v    | (d2)     v
+                  +--------+      +--------+      +--------+      +--------+
+                  | ccmp 1 |--d1  | ccmp 2 |--d2  | ccmp 3 | ...  | ccmp 7 |--d7
+                  +--------+      +--------+      +--------+      +--------+
+ phi1/phi2 --> phase_gen (p1, p2, delayed copies)    imaster --> ref_master (bias bus)
+ d1..d7 --> bit_align (SystemVerilog, clk_logic = p1) --> code[6:0], valid
+```
 
-The repository holds the sign-off configuration, the bit-alignment logic with its testbench and the measurement scripts with their tests. The analog blocks and the whole converter are still being built, so no row of the specification is met yet. Every open item is listed in `signoff/pending`.
+## Results
+
+Every figure below is from the schematic (no block is drawn yet), with junction areas and estimated wire loads. RESULTS_TABLE
+
+The rows that are not met, and the parts of the specification that are not built yet, are listed in `signoff/pending` with their reasons. The design failures met on the way are described in `doc/failures/`, and the reviews of the plan in `doc/design_review.rst`.
 
 ## Tools
 
-You need the `signoff` command, ngspice 45 with XSPICE and Icarus co-simulation, Icarus Verilog, Yosys, OpenROAD with its flow scripts in `$FLOW_HOME`, and the sky130A PDK in `$PDK_ROOT`. Only a sign-off run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+You need the `signoff` command, which is the project's sign-off. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, and the design is not signed off. The other tools are ngspice 45 with XSPICE and its Icarus co-simulation library (ivlng), Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, the sky130A PDK in `$PDK_ROOT`, and Python 3 with the packages in `requirements.txt`.
 
 ## Use
 
-Set up a fresh machine and run the tests and the whole sign-off:
+Set up a fresh machine, convert the 24-step DC staircase on transistors at typical and print each code:
+
+    make setup convert
+
+Set up a fresh machine, run the Python tests and then `signoff run` on every configuration in `signoff/`:
 
     make setup check
 
-Set up and convert the DC staircase on transistors at typical, printing each code:
+`make convert CORNER=ss_1v7_m10` runs another corner. The codes are printed by the bench's measurement script into `build/signoff/adc.sim.dc_codes/spec/dc_codes/CORNER/post.log`. CI runs `.ci/run`, which installs the Python packages and calls `make check`.
 
-    make setup convert
+Longer runs that CI does not make are make targets, and their results are recorded in `doc/`:
+
+| target | what it runs | record |
+|---|---|---|
+| `make mc-front` | pre_csh with CSHA 1 over 40 mismatch seeds at typical | `doc/monte-carlo-front.md` |
+| `make ccmp-op` | comparator operating point at ss, 1.7 V, -10 C | `doc/ccmp-operating-point.md` |
+
+## Blocks
+
+Each block is one hand-written SPICE subcircuit in `cells/`. The top cell `adc7` holds only instances, wires and estimated wire loads.
+
+| cell | function | count |
+|---|---|---|
+| pre_csh | cascoded current sample/hold with a regulated input, unity copies A and B | 1 |
+| csha | cascoded current sample/hold amplifier, gain two, regulated sample loop, MIM hold capacitors, copies A and B | 6 |
+| ccmp | offset-canceled comparator: Rm1-Gm1, Gm2, Rm3-Gm3, regenerative latch, output latch | 7 |
+| ref_master | bias bus and reference gates from the 8 µA master current | 1 |
+| ref_slave | FS/2 source and FS/2 sink crossed onto a line pair by d | 12 |
+| cmfb | common-mode feedback of a sample/hold cell | 7 |
+| dummy_rx | line pair terminator | 8 |
+| phase_gen | buffered phases and their delayed copies | 1 |
+| bit_align | `rtl/bit_align.sv`, aligns the seven decisions into one code | 1 |
+
+The ports are those of the plan, with two additions. cmfb takes an enable (`a b ref out en vdd vss`) so that it does not wind up while its host holds, and dummy_rx is a cell of its own (`ip in en vbn vcn vbp vcp vdd vss`) because pre_csh, every CSHA and stage 7 use one. adc7 names its logic-clock port p1, because that port is the buffered p1 itself. `doc/sample_hold.md` and `doc/ccmp-operating-point.md` describe the sample/hold cells and the comparator.
+
+The code of a sample appears on the fifth rising edge of clk_logic after the sampling edge (the fall of phi2). Odd-stage decisions are captured on the rising edge and even-stage decisions on the falling edge, each in the middle of its stable window.
+
+| bit_align port | direction | width | description |
+|---|---|---|---|
+| clk | in | 1 | clk_logic, p1 buffered |
+| rst_n | in | 1 | asynchronous reset, active low |
+| bits | in | 7 | decisions, bits[6] from stage 1 |
+| code | out | 7 | output code, 0 for -FS and 127 for +FS |
+| valid | out | 1 | high from the fourth rising edge after reset |
+
+## Benches
+
+Each bench is a plain ngspice deck in `benches/`, listed in `signoff/adc.toml`. The whole-converter benches drive the clocks through 100 Ω with 1 ns edges, the master current through 10 MΩ in parallel, and the sensor as one current source per side with 10 MΩ and 5 pF. bit_align runs inside ngspice through d_cosim with Icarus (`rtl/bit_align_cosim.sv` maps one input vector and one output vector). The measurement scripts in `scripts/` pair samples and codes with the stated latency and compute the code errors, the SNDR and the settling count, and `tests/` holds their tests.
+
+Note that ngspice has no periodic noise analysis and its devices are silent in transient, so the front-end noise is an estimate from two .noise runs.
