@@ -94,9 +94,12 @@ let reference[6] = v(vrp)
 let reference[7] = v(vrpc)
 set reference_plot = $curplot
 
-* Ramp up from every node at 0 V
-echo "ramping the supply from 0 V"
-tran 1n 12u uic
+* Ramp up from every node at 0 V and run 11 us past the ramp
+let ramp = @vdd[pwl]
+let stop_time = ramp[2] + 11u
+let ramp_us = 1e6 * ramp[2]
+echo "ramping over $&ramp_us us"
+tran 1n $&stop_time uic
 
 * Print the bus along the start
 foreach t_ns 500 1000 2000 3000 5000 10000
@@ -105,7 +108,7 @@ foreach t_ns 500 1000 2000 3000 5000 10000
   end
 end
 
-* Compare the end of the ramp with the operating point
+* Compare the end of the run with the operating point
 let last = length(time) - 1
 let final = vector(8)
 let final[0] = vbn[last]

@@ -9,21 +9,51 @@ XMASTER0 xm imaster vss vss sky130_fd_pr__nfet_01v8 W=32 L=16 ad=9.28 as=9.28 pd
 XMASTER_CAS1 imaster vrnc xm vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMASTER1 xm imaster vss vss sky130_fd_pr__nfet_01v8 W=32 L=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
-* Start-up leak into vcn
-* The bias branches feed each other in a loop and can all rest at a rail without it.
-* Long and narrow, so that it moves vcn by a few mV only.
+* Top up vcn
+* This always-on leak carries 0.54 uA (tt) to 0.73 uA (ff) into the vcn diode, about a third of
+* its current. vcn was set with it in place, so it stays, but the start-up no longer relies on it.
 XSTART vcn vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Start-up kick
-* Until vrn is up, kick pulls vrp and vrpc down and kickb adds current into imaster, because the
-* master alone slews the slave-size gates for several us. Once vrn is up, kick sits within 2 mV of vss.
-XKICK_UP kick vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XKICK_SENSE kick vrn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XKICKB_P kickb kick vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XKICKB_N kickb kick vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XKICK_RP vrp kick vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XKICK_RPC vrpc kick vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XKICK_MASTER imaster kickb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Detect a dead bus
+* At power-up every PMOS gate of the bus rides up with vdd through its own gate capacitance, so all
+* mirrors can rest off with imaster charging up alone. up rises only when vbp has fallen far enough
+* for XUP_P to beat XUP_HOLD, and vbp falls only once vrn, vrp and vbn all carry current.
+* XUP_DEAD arms the kick, because vrpc sits near vdd whenever the bus is off.
+XUP_P up vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XUP_DEAD up vrpc vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XUP_HOLD up start vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSTART_INV_P start up vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSTART_INV_N start up vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Open the cascodes
+* While start is high, the NMOS cascode gates are lifted and the PMOS ones pulled down.
+XKICK_RPC vrpc start vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKICK_CP vcp start vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKICK_RNC vrnc up vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XKICK_CN vcn up vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Fill the vrn gates
+* Current is added into imaster only while vrn is low, because an overshoot on vrn decays at the
+* master diode's own rate (0.7 us). XFILL_N is a quarter master device, 1 uA at the final vrn.
+XFILL_P vrnlow up vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XFILL_N vrnlow vrn vss vss sky130_fd_pr__nfet_01v8 W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XFILLB_P fillb vrnlow vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFILLB_N fillb vrnlow vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKICK_MASTER imaster fillb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Drain the vrp gates
+* Likewise vrp is pulled down only while it is high. XDRAIN_P is one slave source, 4 uA at the final vrp.
+XDRAIN_N vrphigh start vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDRAIN_P vrphigh vrp vdd vdd sky130_fd_pr__pfet_01v8 W=48 L=12 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XDRAINB_P drain vrphigh vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDRAINB_N drain vrphigh vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKICK_RP vrp drain vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Speed up vbp
+* Extra sinks on vbn join the vbp diode while start is high. They take their current from the
+* chain itself, so they cannot pull vbp down on a dead bus and fool the detector.
+XFAST_BPS fbp start vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XFAST_BP vbp vbn fbp vss sky130_fd_pr__nfet_01v8 W=24 L=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * Reference source gate vrp
 * Four sinks on the master gate feed a diode of four slave sources at twice the master current,

@@ -1,0 +1,46 @@
+# ADC7 datasheet (preliminary)
+
+ADC7 is a 7-bit, 2 MS/s fully differential current-mode pipelined analog-to-digital converter for sensor currents of ±8 µA full scale, on SKY130 1.8 V devices. It takes the sensor current directly on a regulated low-impedance input, so no transimpedance front end is needed. This datasheet is preliminary: every figure comes from schematic simulations, several rows of the specification are not met yet, and no block is drawn.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply vdd | 1.7 | 1.8 | 1.9 | V |
+| temperature | -10 | 27 | 70 | C |
+| sample rate | | 2 | | MS/s |
+| differential full scale (I(inp) - I(inn)) | -8 | | +8 | µA |
+| input node voltage, held by the converter | | 0.69 | | V |
+| master current into imaster | | 8 | | µA |
+| phi1, phi2 high time, gap | | 225, 25 | | ns |
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| inp, inn | in | sensor current, positive into the pin; I(inp) = +Iin/2, I(inn) = -Iin/2 |
+| phi1, phi2 | in | non-overlapping two-phase clock, 2 MHz; the input is sampled at the fall of phi2 |
+| imaster | in | 8 µA master current into the pin; it sets full scale |
+| d1 .. d7 | out | stage decisions, full swing, d1 is the MSB |
+| p1 (clk_logic) | out | logic clock for bit_align |
+| vdd, vss | supply | |
+
+bit_align turns d1 to d7 into code[6:0]. The code of a sample appears on the fifth rising edge of clk_logic after the fall of phi2 that sampled it. Code 0 stands for -FS and code 127 for +FS, and the ideal code of an input Iin is floor((Iin / 8 µA + 1) x 64), limited to 0 to 127.
+
+## Performance
+
+The table of results, with the run that made every figure, is in the README, and the open rows are listed in `signoff/pending`.
+
+![DC code error at typical](plots/dc_code_error.png)
+
+![Spectrum of a 937.5 kHz tone at typical](plots/tone_spectrum.png)
+
+PLOTS_RUN
+
+## Known limitations
+
+- The pre-sample/hold distorts at 937.5 kHz (HD3 near -35 dBc), which limits the SNDR of a near-Nyquist tone to about 32 dB.
+- Codes at the ends of the range are off by 2 to 4 LSB, where every stage carries a near full-scale residue.
+- The stage 1 residue offset has a spread of 1.3 µA (1 sigma) over mismatch, far above the 25 nA that the DNL needs.
+- Power at typical is 1.95 mW, over the 1.6 mW limit.
+- The front-end noise estimate is about 90 nA rms, three times its limit.
