@@ -1,4 +1,7 @@
 Loop gain of the two auto-zero loops
+* shunt every node with 1 Tohm
+* Without it the operating point fails to converge at ff with the ref_master start-up detector.
+.option rshunt=1e12
 .param az_level={vdd} azd_level={vdd} drive1=0 drive3=0
 .csparam vdd_level={vdd}
 

@@ -1,4 +1,8 @@
 Comparator offset after auto-zero, threshold search on a DC input
+* shunt every node with 1 Tohm
+* Without it the operating point after a reset fails to converge for some mismatch
+* seeds at ss and the run stalls; 1 pA per volt moves the offset by about 0.01 nA.
+.option rshunt=1e12
 .param known_offset=0
 .param sig_prev=1u sig_test=0 strobe_width=224n
 .csparam known_offset={known_offset}

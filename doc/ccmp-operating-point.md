@@ -2,11 +2,11 @@
 
 The table gives the saturation margin |Vds| - |Vdsat| of every analog device at ss, 1.7 V and -10 C, once late in auto-zero (700 ns) and once late in compare (950 ns). Devices that come in p and n pairs are listed once, by their p-side instance. The bench feeds the comparator from the project's ref_master, ref_slave and phase_gen with a CSHA-like sender at zero input.
 
-The figures were made with
+The figures were made on the comparator of commit c4c34c2, before the ref_master start-up was reworked, with
 
     signoff sim CONFIG ccmp_op --corner ss_1v7_m10 --schematic
 
-where CONFIG is a configuration that lists the cells ccmp, ref_master, ref_slave and phase_gen and the bench benches/ccmp_op.sp. The bench prints the margin of every device of the cell, including the switches and logic, which are left out here because they work in triode or cut off by design.
+where CONFIG listed the cells ccmp, ref_master, ref_slave and phase_gen and the bench benches/ccmp_op.sp. `make ccmp-op` runs the same bench from `records/records.toml`. The bench prints the margin of every device of the cell, including the switches and logic, which are left out here because they work in triode or cut off by design.
 
 ## Saturation margin
 

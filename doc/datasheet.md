@@ -35,7 +35,7 @@ The table of results, with the run that made every figure, is in the README, and
 
 ![Spectrum of a 937.5 kHz tone at typical](plots/tone_spectrum.png)
 
-PLOTS_RUN
+Both plots were made by `scripts/plot_datasheet.py` from the tt runs of dc_codes and tone in the `signoff run` of commit c755002. The third harmonic of the tone folds to 812.5 kHz, where it stands 33 dB below the tone.
 
 ## Known limitations
 
@@ -43,4 +43,5 @@ PLOTS_RUN
 - Codes at the ends of the range are off by 2 to 4 LSB, where every stage carries a near full-scale residue.
 - The stage 1 residue offset has a spread of 1.3 µA (1 sigma) over mismatch, far above the 25 nA that the DNL needs.
 - Power at typical is 1.95 mW, over the 1.6 mW limit.
+- The comparator offset, its speed and every feedback loop meet their rows. The tables are in the README.
 - The front-end noise estimate is about 90 nA rms, three times its limit.

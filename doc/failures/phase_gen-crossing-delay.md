@@ -4,7 +4,7 @@ The p1d and p2d delay comes from four long-channel inverters. With W=0.42 device
 
 ## Fix
 
-The delay devices were widened to W=1 with the same lengths, which cuts the spread to a factor of 1.71. You can check it with `signoff sim build/dev/h3.toml phase_gen_check --corner ss_1v7_m10 --at temp=70` and likewise for the other rows.
+The delay devices were widened to W=1 with the same lengths, which cuts the spread to a factor of 1.71. You can check it with `signoff sim signoff/adc.toml phase_gen_check --corner ss_1v7_m10 --at temp=70` and likewise for the other rows.
 
 | case | p1d rise (ns) | p1d fall (ns) | nonoverlap (ns) | supply (uA) |
 |---|---|---|---|---|

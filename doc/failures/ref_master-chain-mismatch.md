@@ -10,7 +10,7 @@ The big gates cannot be slewed by the master alone, and vrp, vrpc and vrnc can a
 
 ## Results
 
-You can reproduce these with `signoff sim build/dev/h3.toml ref_check --corner tt --samples 5` (and `--samples 10`, `--corner ss_1v7_m10`, `--corner ff_1v9_70`).
+You can reproduce these with `signoff sim signoff/adc.toml ref_check --corner tt --samples 5` (and `--samples 10`, `--corner ss_1v7_m10`, `--corner ff_1v9_70`).
 
 | case | ref_error_pct | ref_cm_na | bus_settle_us |
 |---|---|---|---|

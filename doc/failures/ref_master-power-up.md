@@ -25,7 +25,7 @@ Note that the weak devices are W=0.5, because an nfet of W=0.42 L=20 stopped the
 
 ## Results
 
-You can reproduce these with `signoff sim build/dev/h3.toml ref_power_up --corner CORNER`, adding `--at ramp_end=10u` for the slow ramp. bus_start_us is the time from the start of the ramp until vrn, vrp, vbn and vbp stay within 2 mV of their final values.
+You can reproduce these with `signoff sim signoff/adc.toml ref_power_up --corner CORNER`, adding `--at ramp_end=10u` for the slow ramp. bus_start_us is the time from the start of the ramp until vrn, vrp, vbn and vbp stay within 2 mV of their final values.
 
 | corner | bus_start_us, 1 us ramp | bus_start_us, 10 us ramp | bus_offset_mv |
 |---|---|---|---|
@@ -35,7 +35,7 @@ You can reproduce these with `signoff sim build/dev/h3.toml ref_power_up --corne
 | ss 1.7 V -10 C | 3.13 | 11.48 | 0.013 |
 | ff 1.9 V 70 C | 3.16 | 11.19 | 0.016 |
 
-ref_check (`signoff sim build/dev/h3.toml ref_check --corner CORNER`) keeps its accuracy figures. bus_settle_us is 0.3 to 0.4 us longer at tt and ss, because the loads of ref_check hold the PMOS gates low at the start, so the kick does not fire there and the master alone charges vrn.
+ref_check (`signoff sim signoff/adc.toml ref_check --corner CORNER`) keeps its accuracy figures. bus_settle_us is 0.3 to 0.4 us longer at tt and ss, because the loads of ref_check hold the PMOS gates low at the start, so the kick does not fire there and the master alone charges vrn.
 
 | corner | ref_error_pct | ref_cm_na | unit_sink_error_pct | unit_source_error_pct | ref_settle_ns | bus_settle_us |
 |---|---|---|---|---|---|---|
