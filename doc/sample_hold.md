@@ -56,7 +56,7 @@ In csha_gain each input value x is applied as x, x, then -8 uA times the sign of
 
 ## Results
 
-Schematic, bias bus as stated above, csha_gain and pre_csh_hd3 on ref_master.
+Schematic, bias bus as stated above, csha_gain and pre_csh_hd3 on ref_master. The figures were made with `signoff sim` of each bench at each corner on the cells as committed in c4c34c2, before the ref_master start-up was reworked. The README gives the figures of the later whole sign-off run, which moved the csha gain error at tt to -0.43 %.
 
 | figure | tt | ss, 1.7 V, -10 C | ff, 1.9 V, 70 C | limit or target |
 |---|---|---|---|---|
@@ -70,7 +70,7 @@ Schematic, bias bus as stated above, csha_gain and pre_csh_hd3 on ref_master.
 | pre_csh hd3_dbc (dBc) | -35.1 | -36.9 | -31.5 | -55 budget |
 | supply, pre_csh / csha (uA) | 112 / 127 | 117 / 135 | 106 / 118 | 72 / 76 budget at tt |
 
-With five mismatch samples at tt (bench-made bias bus) the csha residue offset (gain_error_offset_na) spread over -1.99 to +2.15 uA, the gain line fit over -1.37 to +0.75%, and the pre_csh copy A minus copy B offset over -211 to +8 nA.
+With five mismatch samples at tt (bench-made bias bus, same cells) the csha residue offset (gain_error_offset_na) spread over -1.99 to +2.15 uA, the gain line fit over -1.37 to +0.75%, and the pre_csh copy A minus copy B offset over -211 to +8 nA.
 
 ## Known limits
 
