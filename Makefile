@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD := build
 CORNER ?= tt
 
-.PHONY: setup test check signoff convert cosim align-bench align-flow mc-front ccmp-op clean
+.PHONY: setup test check convert cosim align-bench align-flow mc-front ccmp-op clean
 
 # install the Python packages the scripts import
 setup:
@@ -49,10 +49,12 @@ align-flow:
 
 # pre_csh with CSHA 1 over 40 mismatch seeds at typical (copy A-B offset, residue offset, gain)
 mc-front:
+	@mkdir -p $(BUILD)
 	signoff sim records/records.toml csha_gain --corner tt --samples 40 -j 4 | tee $(BUILD)/mc-front.log
 
 # comparator operating point at the slow corner, every device's saturation margin
 ccmp-op:
+	@mkdir -p $(BUILD)
 	signoff sim records/records.toml ccmp_op --corner ss_1v7_m10 --schematic | tee $(BUILD)/ccmp-op.log
 
 clean:
