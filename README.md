@@ -19,7 +19,7 @@ This IP digitizes a differential sensor current of ±8 µA full scale (1 LSB = 1
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), with junction areas and estimated wire loads. The figures come from `signoff run signoff/adc.toml` of commit c755002 on 2026-12-20, in a clean clone with an empty HOME, unless the row says otherwise. That run also lost two ccmp_offset seeds at ss and az_loop at ff to operating points that did not converge. Those benches now shunt every node with 1 Tohm, and their figures come from `signoff sim signoff/adc.toml ccmp_offset ccmp_offset_known ccmp_offset_known_swapped az_loop` of the commit that added the shunt. With the shunt, one other seed at ss (seed 4) stalls, so the ccmp_offset row gives 119 of its 120 values and stays open.
+Every figure below is from the schematic (no block is drawn yet), with junction areas and estimated wire loads. The figures come from `signoff run signoff/adc.toml` of commit c755002 on 2026-12-20, in a clean clone with an empty HOME, unless the row says otherwise. That run also lost two ccmp_offset seeds at ss and az_loop at ff to operating points that did not converge. Those benches now shunt every node with 1 Tohm, and their figures come from `signoff sim signoff/adc.toml ccmp_offset ccmp_offset_known ccmp_offset_known_swapped az_loop` of commit 775a100, which added the shunt. With the shunt, one other seed at ss (seed 4) stalls, so the ccmp_offset row gives 119 of its 120 values and stays open.
 
 | row | limit | tt | ss, 1.7 V, -10 C | ff, 1.9 V, 70 C | status |
 |---|---|---|---|---|---|
@@ -43,7 +43,7 @@ Every figure below is from the schematic (no block is drawn yet), with junction 
 | ccmp_offset_known, 40 nA added (project row) | 38 to 42 nA | 39.50 | 41.01 | 41.01 | met |
 | ccmp_offset_known_swapped (project row) | -42 to -38 nA | -41.40 | -41.36 | -41.39 | met |
 
-The whole sign-off run took 47 minutes of wall time on 8 cores, over the 30 minutes that CI aims at. One dc_codes run at tt takes 24 CPU minutes, the tone run 30 and each power_up run about 20, and these seven whole-converter runs set the wall time. `doc/datasheet.md` shows the code errors and the tone's spectrum at tt, and `doc/monte-carlo-front.md` the front end's spread over mismatch.
+The whole sign-off run of c755002 took 47 minutes of wall time on 8 cores, after its two stalled ccmp_offset runs were stopped, which is over the 30 minutes that CI aims at. One dc_codes run at tt took 24 CPU minutes in `signoff sim`, the tone run 30 and each power_up run about 20, and these seven whole-converter runs set the wall time. `doc/datasheet.md` shows the code errors and the tone's spectrum at tt, and `doc/monte-carlo-front.md` the front end's spread over mismatch.
 
 The rows that are not met, and the parts of the specification that are not built yet, are listed in `signoff/pending` with their reasons. The design failures met on the way are described in `doc/failures/`, and the reviews of the plan in `doc/design_review.rst`.
 
