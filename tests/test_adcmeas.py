@@ -19,6 +19,12 @@ LSB = 125e-9
 COLUMNS = ["time", "phi2", "clk", "iin", "valid"] + [f"c{bit}" for bit in range(7)]
 
 
+def run_script(name, *arguments):
+    """Run a measurement script as the benches do and return its result."""
+    return subprocess.run([sys.executable, os.path.join(SCRIPTS, name), *map(str, arguments)],
+                          capture_output=True, text=True)
+
+
 def centres(codes):
     return [-8e-6 + (code + 0.5) * LSB for code in codes]
 
@@ -70,14 +76,12 @@ def test_post_script_reports_and_fails_on_shift(tmp_path):
     codes = list(range(3, 127, 5))[:24]
     good = tmp_path / "good.dat"
     write_record(good, centres(codes), codes)
-    result = subprocess.run([sys.executable, os.path.join(SCRIPTS, "dc_codes_post.py"), "--data", str(good), "--count", "24"],
-                            capture_output=True, text=True)
+    result = run_script("dc_codes_post.py", "--data", str(good), "--count", "24")
     assert result.returncode == 0, result.stderr
     assert "max_code_error_lsb = 0" in result.stdout
     late = tmp_path / "late.dat"
     write_record(late, centres(codes), codes, latency=6)
-    result = subprocess.run([sys.executable, os.path.join(SCRIPTS, "dc_codes_post.py"), "--data", str(late), "--count", "24"],
-                            capture_output=True, text=True)
+    result = run_script("dc_codes_post.py", "--data", str(late), "--count", "24")
     worst = float(result.stdout.split("max_code_error_lsb = ")[1].split()[0])
     assert worst > 1
 
@@ -93,8 +97,7 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
     short.write_text("time phi2\n1e-9 0.0\n")
     with pytest.raises(adcmeas.MeasurementError):
         adcmeas.read_wrdata(short, COLUMNS)
-    result = subprocess.run([sys.executable, os.path.join(SCRIPTS, "dc_codes_post.py"), "--data", str(garbled), "--count", "24"],
-                            capture_output=True, text=True)
+    result = run_script("dc_codes_post.py", "--data", str(garbled), "--count", "24")
     assert result.returncode != 0
     assert "max_code_error_lsb" not in result.stdout
 
@@ -103,8 +106,7 @@ def test_too_few_samples_fail(tmp_path):
     codes = [10, 20, 30]
     path = tmp_path / "few.dat"
     write_record(path, centres(codes), codes)
-    result = subprocess.run([sys.executable, os.path.join(SCRIPTS, "dc_codes_post.py"), "--data", str(path), "--count", "24"],
-                            capture_output=True, text=True)
+    result = run_script("dc_codes_post.py", "--data", str(path), "--count", "24")
     assert result.returncode != 0
 
 
@@ -156,17 +158,15 @@ def test_tone_post_known_answer_and_bad_input(tmp_path):
     codes = [adcmeas.ideal_code(value) for value in inputs]
     good = tmp_path / "tone.dat"
     write_record(good, inputs, codes)
-    script = os.path.join(SCRIPTS, "tone_post.py")
-    result = subprocess.run([sys.executable, script, "--data", str(good), "--count", "32", "--bin", "15"],
-                            capture_output=True, text=True)
+    script = "tone_post.py"
+    result = run_script(script, "--data", str(good), "--count", "32", "--bin", "15")
     assert result.returncode == 0, result.stderr
     sndr = float(result.stdout.split("sndr_db = ")[1].split()[0])
     assert 41.0 < sndr < 47.0
     # a record that is one sample short must fail
     short = tmp_path / "short.dat"
     write_record(short, inputs[:31], codes[:31])
-    result = subprocess.run([sys.executable, script, "--data", str(short), "--count", "32", "--bin", "15"],
-                            capture_output=True, text=True)
+    result = run_script(script, "--data", str(short), "--count", "32", "--bin", "15")
     assert result.returncode != 0
     assert "sndr_db" not in result.stdout
 
@@ -177,19 +177,16 @@ def test_power_up_post_counts_from_the_ramp(tmp_path):
     shown = [20, 127, 95, 91] + codes[4:]
     path = tmp_path / "power_up.dat"
     write_record(path, inputs, shown)
-    script = os.path.join(SCRIPTS, "power_up_post.py")
-    result = subprocess.run([sys.executable, script, "--data", str(path), "--ramp-end", "0", "--minimum", "20"],
-                            capture_output=True, text=True)
+    script = "power_up_post.py"
+    result = run_script(script, "--data", str(path), "--ramp-end", "0", "--minimum", "20")
     assert result.returncode == 0, result.stderr
     assert "settle_samples = 3" in result.stdout
     # counting from a later ramp end leaves out the first wrong samples
-    result = subprocess.run([sys.executable, script, "--data", str(path), "--ramp-end", "1.1e-6", "--minimum", "20"],
-                            capture_output=True, text=True)
+    result = run_script(script, "--data", str(path), "--ramp-end", "1.1e-6", "--minimum", "20")
     assert "settle_samples = 1" in result.stdout
     # a converter that never settles must fail
     stuck = tmp_path / "stuck.dat"
     write_record(stuck, inputs, [94] * 24)
-    result = subprocess.run([sys.executable, script, "--data", str(stuck), "--ramp-end", "0", "--minimum", "20"],
-                            capture_output=True, text=True)
+    result = run_script(script, "--data", str(stuck), "--ramp-end", "0", "--minimum", "20")
     assert result.returncode != 0
     assert "settle_samples" not in result.stdout
