@@ -9,7 +9,6 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = os.path.join(ROOT, "flow", "bit_align", "config.mk")
-LIBRARY = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd", "lib")
 CORNERS = ("slow", "fast")
 SLACK_LINE = re.compile(r"^slack (\w+) (setup|hold) (-?[0-9.]+(?:e-?\d+)?)$")
 
@@ -46,6 +45,16 @@ def route_violations(metrics_path):
     return int(metrics[key])
 
 
+def setting(name):
+    """A path that the Makefile exports, which must name an existing folder."""
+    value = os.environ.get(name)
+    if not value:
+        raise FlowError(f"{name} is not set; run through make, which sets it")
+    if not os.path.isdir(value):
+        raise FlowError(f"{name} names {value}, which is not a folder")
+    return value
+
+
 def run(command, log_path, environment=None):
     with open(log_path, "w") as log:
         result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, env=environment)
@@ -60,12 +69,15 @@ def main():
     build = os.path.abspath(arguments.build)
 
     try:
+        flow_home = setting("FLOW_HOME")
+        library = os.path.join(setting("PDK_ROOT"), "sky130A", "libs.ref", "sky130_fd_sc_hd", "lib")
+
         # place and route from a clean folder
         shutil.rmtree(build, ignore_errors=True)
         os.makedirs(build)
         environment = dict(os.environ, PROJECT_ROOT=ROOT, WORK_HOME=build, TMPDIR="/tmp")
         print("align_flow: running the stock flow", flush=True)
-        run(["make", "-C", build, "-f", os.path.join(os.environ["FLOW_HOME"], "Makefile"),
+        run(["make", "-C", build, "-f", os.path.join(flow_home, "Makefile"),
              f"DESIGN_CONFIG={CONFIG}", f"NUM_CORES={os.cpu_count()}"],
             os.path.join(build, "flow.log"), environment)
 
@@ -74,8 +86,8 @@ def main():
         environment.update(FINAL_ODB=os.path.join(results, "6_final.odb"),
                            FINAL_SPEF=os.path.join(results, "6_final.spef"),
                            SDC=os.path.join(ROOT, "flow", "bit_align", "constraint.sdc"),
-                           SLOW_LIB=os.path.join(LIBRARY, "sky130_fd_sc_hd__ss_n40C_1v60.lib"),
-                           FAST_LIB=os.path.join(LIBRARY, "sky130_fd_sc_hd__ff_n40C_1v95.lib"))
+                           SLOW_LIB=os.path.join(library, "sky130_fd_sc_hd__ss_n40C_1v60.lib"),
+                           FAST_LIB=os.path.join(library, "sky130_fd_sc_hd__ff_n40C_1v95.lib"))
         timing_log = os.path.join(build, "timing.log")
         print("align_flow: timing the slow and fast corners", flush=True)
         run(["openroad", "-no_init", "-exit", os.path.join(ROOT, "flow", "bit_align", "timing.tcl")],
@@ -83,7 +95,7 @@ def main():
         with open(timing_log) as handle:
             setup, hold = parse_slacks(handle.read())
         violations = route_violations(os.path.join(build, "logs", "sky130hd", "bit_align", "base", "5_2_route.json"))
-    except (FlowError, KeyError) as error:
+    except FlowError as error:
         print(f"align_flow: {error}", file=sys.stderr)
         return 1
 

@@ -64,10 +64,11 @@ def test_worst_error_is_signed_and_picked_in_either_order(tmp_path, first, secon
     assert adcmeas.worst_magnitude(errors) == 3
 
 
-def test_one_period_latency_shift_fails(tmp_path):
+@pytest.mark.parametrize("latency", [4, 6])
+def test_one_period_latency_shift_fails(tmp_path, latency):
     codes = list(range(3, 127, 6))
-    path = tmp_path / "late.dat"
-    write_record(path, centres(codes), codes, latency=6)
+    path = tmp_path / "shifted.dat"
+    write_record(path, centres(codes), codes, latency=latency)
     _, errors = judge(path)
     assert adcmeas.worst_magnitude(errors) > 1
 
@@ -100,6 +101,17 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
     result = run_script("dc_codes_post.py", "--data", str(garbled), "--count", "24")
     assert result.returncode != 0
     assert "max_code_error_lsb" not in result.stdout
+
+
+@pytest.mark.parametrize("script, arguments", [
+    ("dc_codes_post.py", ["--count", "24"]),
+    ("tone_post.py", ["--count", "32", "--bin", "15"]),
+    ("power_up_post.py", ["--ramp-end", "0", "--minimum", "20"]),
+])
+def test_post_scripts_fail_on_missing_record(tmp_path, script, arguments):
+    result = run_script(script, "--data", str(tmp_path / "absent.dat"), *arguments)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
 
 
 def test_too_few_samples_fail(tmp_path):

@@ -1,6 +1,7 @@
 # Tests of the flow figures
 import json
 import os
+import subprocess
 import sys
 
 import pytest
@@ -54,3 +55,23 @@ def test_route_violations_known_and_missing(tmp_path):
         align_flow.route_violations(garbled)
     with pytest.raises(align_flow.FlowError):
         align_flow.route_violations(tmp_path / "absent.json")
+
+
+@pytest.mark.parametrize("name", ["FLOW_HOME", "PDK_ROOT"])
+def test_unset_or_wrong_path_fails_with_its_name(monkeypatch, tmp_path, name):
+    monkeypatch.delenv(name, raising=False)
+    with pytest.raises(align_flow.FlowError, match=name):
+        align_flow.setting(name)
+    monkeypatch.setenv(name, str(tmp_path / "nokit"))
+    with pytest.raises(align_flow.FlowError, match=name):
+        align_flow.setting(name)
+    monkeypatch.setenv(name, str(tmp_path))
+    assert align_flow.setting(name) == str(tmp_path)
+
+
+def test_flow_script_stops_on_unset_flow_home(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if key != "FLOW_HOME"}
+    result = subprocess.run([sys.executable, align_flow.__file__, "--build", str(tmp_path / "flow")],
+                            capture_output=True, text=True, env=environment)
+    assert result.returncode != 0
+    assert "FLOW_HOME is not set" in result.stderr
