@@ -7,11 +7,27 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD := build
 CORNER ?= tt
 
-.PHONY: setup test check convert cosim align-bench align-flow mc-front ccmp-op clean
+# tool paths, the one place they are set
+PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+NGSPICE_LIB ?= $(abspath $(dir $(shell command -v ngspice))../lib/ngspice)
+export PDK_ROOT FLOW_HOME
+
+.PHONY: setup tools test check convert cosim align-bench align-flow mc-front ccmp-op clean
 
 # install the Python packages the scripts import
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+
+# check every tool and path that the benches and the flow use
+tools:
+	@for tool in signoff ngspice iverilog vvp yosys openroad $(PYTHON); do \
+	  command -v $$tool >/dev/null || { echo "tools: $$tool is not on PATH"; exit 1; }; \
+	done
+	@test -d "$(PDK_ROOT)/sky130A" || { echo "tools: PDK_ROOT=$(PDK_ROOT) holds no sky130A"; exit 1; }
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "tools: FLOW_HOME=$(FLOW_HOME) holds no flow Makefile"; exit 1; }
+	@test -f "$(NGSPICE_LIB)/ivlng.so" || { echo "tools: NGSPICE_LIB=$(NGSPICE_LIB) holds no ivlng.so for d_cosim"; exit 1; }
+	@echo "tools: all found"
 
 # run the measurement and logic tests
 test:
@@ -25,17 +41,24 @@ $(BUILD)/cosim/bit_align_cosim.vvp: rtl/bit_align.sv rtl/bit_align_cosim.sv
 	iverilog -g2012 -s bit_align_cosim -o $@ $^
 
 # run the tests, then the whole sign-off on every configuration
-check: test cosim
+check: tools test cosim
 	@mkdir -p $(BUILD)
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config | tee $(BUILD)/signoff-$$(basename $$config .toml).log || status=1; \
 	done; exit $$status
 
-# convert the DC staircase at one corner and print the codes
-convert: cosim
-	@signoff sim signoff/adc.toml dc_codes --corner $(CORNER); status=$$?; \
-	  cat $(BUILD)/signoff/adc.sim.dc_codes/spec/dc_codes/$(CORNER)/post.log; exit $$status
+# convert the DC staircase at one corner, print the codes and the row's verdict last
+CONVERT_RUN = $(BUILD)/signoff/adc.sim.dc_codes/spec/dc_codes/$(CORNER)
+convert: tools cosim
+	@echo "convert: dc_codes at $(CORNER), about 15 minutes at tt"
+	@signoff sim signoff/adc.toml dc_codes --corner $(CORNER) > $(BUILD)/convert.log 2>&1 & job=$$!; \
+	  shown=""; while kill -0 $$job 2>/dev/null; do \
+	    sleep 20; line=$$(grep -a "^convert:" $(CONVERT_RUN)/run.log 2>/dev/null | tail -n 1); \
+	    [ -n "$$line" ] && [ "$$line" != "$$shown" ] && { echo "$$line"; shown="$$line"; }; \
+	  done; wait $$job; \
+	  grep -q "^max_code_error_lsb = " $(CONVERT_RUN)/post.log 2>/dev/null || { cat $(BUILD)/convert.log; echo "convert: no codes, see $(CONVERT_RUN)"; exit 1; }; \
+	  cat $(CONVERT_RUN)/post.log; grep "^row dc_codes" $(BUILD)/convert.log
 
 # run the bit-alignment testbench in Icarus
 align-bench:
@@ -47,10 +70,10 @@ align-bench:
 align-flow:
 	@$(PYTHON) scripts/align_flow.py --build $(BUILD)/flow
 
-# pre_csh with CSHA 1 over 40 mismatch seeds at typical (copy A-B offset, residue offset, gain)
+# pre_csh with CSHA 1 over 40 mismatch seeds at one corner (copy A-B offset, residue offset, gain)
 mc-front:
 	@mkdir -p $(BUILD)
-	signoff sim records/records.toml csha_gain --corner tt --samples 40 -j 4 | tee $(BUILD)/mc-front.log
+	signoff sim records/records.toml csha_gain --corner $(CORNER) --samples 40 -j 4 | tee $(BUILD)/mc-front-$(CORNER).log
 
 # comparator operating point at the slow corner, every device's saturation margin
 ccmp-op:

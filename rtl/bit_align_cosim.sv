@@ -15,4 +15,8 @@ module bit_align_cosim (
       .valid(response[7])
   );
 
+  // report progress on each rising edge of clk_logic, one line a period
+  always @(posedge stimulus[8])
+    $display("convert: %0.1f us simulated, code %0d", $realtime / 1000.0, response[6:0]);
+
 endmodule
