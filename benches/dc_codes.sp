@@ -66,7 +66,12 @@ save v(vdd) v(phi2) v(clk_logic) v(stair) v(valid) v(c0) v(c1) v(c2) v(c3) v(c4)
 + v(xadc.a3p) v(xadc.a3n) v(xadc.b3p) v(xadc.b3n) v(xadc.a4p) v(xadc.a4n) v(xadc.b4p) v(xadc.b4n)
 + v(xadc.a5p) v(xadc.a5n) v(xadc.b5p) v(xadc.b5n) v(xadc.a6p) v(xadc.a6n) v(xadc.b6p) v(xadc.b6n)
 + v(xadc.a7p) v(xadc.a7n) v(xadc.b7p) v(xadc.b7n)
+* restore the default trtol of 7, which ngspice lowers to 1 for the XSPICE bridges
+set xtrtol=7
+* take the operating point from a short transient, because every other method fails on the latches
+optran 0 0 0 50n 5u 0
 tran 1n 17.2u
+rusage totalcputime
 
 * supply power over the converting part of the run
 meas tran supply_current avg i(vdd) from=3.5u to=17u

@@ -12,7 +12,10 @@ vreset rst_n 0 pwl(0 0 1u 0 1.001u {vdd})
 
 .control
 save v(phi2) v(clk_logic) v(stair) v(valid) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(xadc.vrn) v(xadc.vbn)
+* restore the default trtol of 7, which ngspice lowers to 1 for the XSPICE bridges
+set xtrtol=7
 tran 1n 15.2u uic
+rusage totalcputime
 
 * bias bus and stage 1 reference against time
 meas tran vrn_0u5 find v(xadc.vrn) at=0.5u

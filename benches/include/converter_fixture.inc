@@ -1,5 +1,8 @@
 * Converter testbench fixture
 
+* solve with KLU, about twice as fast as the default sparse solver here
+.option klu
+
 * supply, master and clocks start at ramp_start times their final value and
 * reach it at ramp_end; the clocks start at clock_start
 vdd vdd 0 pwl(0 {ramp_start * vdd} {ramp_end} {vdd})
