@@ -1,108 +1,8 @@
 Comparator decision time on 62 nA after a full-scale opposite input
-.param sig_prev=0 sig_test=0 strobe_width=224n
+.param sig_prev=0 sig_test=0 strobe_width=224n d_prev=1 d_test=1
 .csparam vdd_level={vdd}
-
-* feed the comparator from its own source
-Vdd vdd 0 {vdd}
-Vdd_dut vdd_dut 0 {vdd}
-Vss vss 0 0
-
-* make the bias bus from the 8 uA master
-Imaster vss master_src 8u
-Rmaster master_src vss 10Meg
-Vmaster master_src imaster 0
-Xmaster imaster vbn vcn vbp vcp vrn vrnc vrp vrpc vdd vss ref_master
-
-* load the bus like the rest of the converter
-Cvbn vbn vss 5p
-Cvcn vcn vss 1.5p
-Cvbp vbp vss 10p
-Cvcp vcp vss 3p
-
-* drive the clocks, auto-zero on phi2 and compare on phi1
-Vphi2 phi2_src vss PULSE({vdd} 0 224.5n 1n 1n 274n 500n)
-Vphi1 phi1_src vss PULSE(0 {vdd} 249.5n 1n 1n {strobe_width} 500n)
-Rphi2 phi2_src phi2 100
-Rphi1 phi1_src phi1 100
-Xclocks phi1 phi2 clk_c p1b clk_cd p1db clk_a clk_rx clk_ad p2db vdd vss phase_gen
-
-* load the clocks like the other blocks on them
-Cclk_c clk_c vss 300f
-Cclk_a clk_a vss 300f
-Cclk_cd clk_cd vss 200f
-Cclk_ad clk_ad vss 200f
-
-* bias the sender sinks
-* Long devices keep the two copies about as well matched as in a real CSHA.
-Isender_vn vdd sender_vn 14u
-Rsender_vn vdd sender_vn 10Meg
-Xsender_vn_cas sender_vn vcn sender_vn_mid vss sky130_fd_pr__nfet_01v8 W=56 L=1 ad=16.24 as=16.24 pd=112.6 ps=112.6
-Xsender_vn sender_vn_mid sender_vn vss vss sky130_fd_pr__nfet_01v8 W=56 L=8 ad=16.24 as=16.24 pd=112.6 ps=112.6
-
-* step the held sender currents early in auto-zero, while the sender tracks
-Isig_p gate_p vss PWL(0 {18u+sig_prev/2} 505n {18u+sig_prev/2} 515n {18u+sig_test/2})
-Isig_n gate_n vss PWL(0 {10u-sig_prev/2} 505n {10u-sig_prev/2} 515n {10u-sig_test/2})
-Rsig_p gate_p vss 10Meg
-Rsig_n gate_n vss 10Meg
-Xhold_cas_p gate_p vcp hold_mid_p vdd sky130_fd_pr__pfet_01v8 W=28 L=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
-Xhold_p hold_mid_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 W=56 L=4 ad=16.24 as=16.24 pd=112.6 ps=112.6
-Xhold_cas_n gate_n vcp hold_mid_n vdd sky130_fd_pr__pfet_01v8 W=28 L=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
-Xhold_n hold_mid_n gate_n vdd vdd sky130_fd_pr__pfet_01v8 W=56 L=4 ad=16.24 as=16.24 pd=112.6 ps=112.6
-
-* hold the previous stage's decision at one
-Vref_d ref_d_src vss {vdd}
-Vref_db ref_db_src vss 0
-Rref_d ref_d_src ref_d 100
-Rref_db ref_db_src ref_db 100
-
-* build copy A of the sender
-* Each line carries its held current less a 14 uA bias sink and one side of its
-* reference pair (sink on p, source on n), which leaves half the input on it.
-Xa_src_p a_sp gate_p vdd vdd sky130_fd_pr__pfet_01v8 W=56 L=4 ad=16.24 as=16.24 pd=112.6 ps=112.6
-Xa_cas_p a_out_p vcp a_sp vdd sky130_fd_pr__pfet_01v8 W=28 L=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
-Xa_snk_p a_kp sender_vn vss vss sky130_fd_pr__nfet_01v8 W=56 L=8 ad=16.24 as=16.24 pd=112.6 ps=112.6
-Xa_sncas_p a_out_p vcn a_kp vss sky130_fd_pr__nfet_01v8 W=14 L=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
-Xa_src_n a_sn gate_n vdd vdd sky130_fd_pr__pfet_01v8 W=56 L=4 ad=16.24 as=16.24 pd=112.6 ps=112.6
-Xa_cas_n a_out_n vcp a_sn vdd sky130_fd_pr__pfet_01v8 W=28 L=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
-Xa_snk_n a_kn sender_vn vss vss sky130_fd_pr__nfet_01v8 W=56 L=8 ad=16.24 as=16.24 pd=112.6 ps=112.6
-Xa_sncas_n a_out_n vcn a_kn vss sky130_fd_pr__nfet_01v8 W=14 L=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
-Xa_ref a_out_p a_out_n ref_d ref_db vrp vrpc vrn vrnc vdd vss ref_slave
-
-* meter copy A ahead of every receiver
-Vmeter_ap a_out_p line_ap 0
-Vmeter_an a_out_n line_an 0
-
-* build copy B of the sender
-Xb_src_p b_sp gate_p vdd vdd sky130_fd_pr__pfet_01v8 W=56 L=4 ad=16.24 as=16.24 pd=112.6 ps=112.6
-Xb_cas_p line_bp vcp b_sp vdd sky130_fd_pr__pfet_01v8 W=28 L=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
-Xb_snk_p b_kp sender_vn vss vss sky130_fd_pr__nfet_01v8 W=56 L=8 ad=16.24 as=16.24 pd=112.6 ps=112.6
-Xb_sncas_p line_bp vcn b_kp vss sky130_fd_pr__nfet_01v8 W=14 L=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
-Xb_src_n b_sn gate_n vdd vdd sky130_fd_pr__pfet_01v8 W=56 L=4 ad=16.24 as=16.24 pd=112.6 ps=112.6
-Xb_cas_n line_bn vcp b_sn vdd sky130_fd_pr__pfet_01v8 W=28 L=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
-Xb_snk_n b_kn sender_vn vss vss sky130_fd_pr__nfet_01v8 W=56 L=8 ad=16.24 as=16.24 pd=112.6 ps=112.6
-Xb_sncas_n line_bn vcn b_kn vss sky130_fd_pr__nfet_01v8 W=14 L=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
-Xb_ref line_bp line_bn ref_d ref_db vrp vrpc vrn vrnc vdd vss ref_slave
-
-* add wire loads
-Cw_ap line_ap vss 15f
-Cw_an line_an vss 15f
-Cw_bp line_bp vss 15f
-Cw_bn line_bn vss 15f
-Cw_d d vss 30f
-Cw_db db vss 30f
-
-* load copy A with the next CSHA input outside auto-zero
-Xrx_sw_p line_ap clk_rx rx_p vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xrx_sw_n line_an clk_rx rx_n vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xrx_src_p rx_sp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xrx_cas_p rx_p vcp rx_sp vdd sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xrx_diode_p rx_p rx_p vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xrx_src_n rx_sn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xrx_cas_n rx_n vcp rx_sn vdd sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xrx_diode_n rx_n rx_n vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* place the comparator
-Xdut line_bp line_bn line_ap line_an d db clk_c clk_cd clk_a clk_ad vbn vcn vbp vcp vdd_dut vss ccmp
+.include $ROOT/benches/include/ccmp_fixture.inc
+.include $ROOT/benches/include/ccmp_clocks.inc
 
 .control
 save v(d) v(clk_cd) i(vmeter_ap) i(vmeter_an)
@@ -119,55 +19,87 @@ let clock_time = 0
 let output_time = 0
 let valid = 1
 let half = vdd_level / 2
+let target = 62n
 
-* measure the sender's own differential error at zero input
-reset
-tran 0.5n 1u
-meas tran current_p avg i(vmeter_ap) from=900n to=970n
-meas tran current_n avg i(vmeter_an) from=900n to=970n
-set error_text = "$&current_p - $&current_n"
-setplot const
-destroy all
-let sender_error = $error_text
-echo "sender error at zero input: $&sender_error A"
+* set up each sign's worst case
+* The previous period holds 16 uA of the other sign, so d must toggle. The previous
+* stage's decision switches at the strobe before the comparison, in the direction
+* whose settling tail opposes the sign under test.
+let previous = vector(2)
+let decision_az = vector(2)
+let decision_cmp = vector(2)
+let sender_error = vector(2)
+let previous[0] = -16u
+let previous[1] = 16u
+let decision_az[0] = 1
+let decision_cmp[0] = 0
+let decision_az[1] = 0
+let decision_cmp[1] = 1
 
-* search the earliest strobe for each sign
-* The previous period holds 16 uA of the other sign, so d must toggle. Moving
-* the fall of phi1 moves the strobe and the end of the compare window together.
-let resolve = vector(2)
+* measure the sender's error with the same previous input and switch
 let side = 0
-foreach sign 1 -1
-  let previous = -$sign * 16u - sender_error
-  let test = $sign * 62n - sender_error
-  alterparam sig_prev = $&previous
-  alterparam sig_test = $&test
-  let short = 10n
-  let long = 224n
-  let long_time = 0
-  let long_seen = 0
-  let step = 0
-  repeat 9
-    if step = 0
-      let width = long
-    else
-      let width = (short + long) / 2
-    end
-    alterparam strobe_width = $&width
-    let window_start = 700n + width - 30n
-    let window_end = 700n + width - 5n
+while side < 2
+  let value = previous[side]
+  alterparam sig_prev = $&value
+  alterparam sig_test = 0
+  let value = decision_az[side]
+  alterparam d_prev = $&value
+  let value = decision_cmp[side]
+  alterparam d_test = $&value
+  reset
+  tran 0.5n 1u
+  meas tran current_p avg i(vmeter_ap) from=900n to=970n
+  meas tran current_n avg i(vmeter_an) from=900n to=970n
+  set error_text = "$&current_p - $&current_n"
+  setplot const
+  destroy all
+  let sender_error[side] = $error_text
+  let value = sender_error[side]
+  echo "side $&side sender error $&value A"
+  let side = side + 1
+end
+
+* search the earliest strobe at which both signs decide correctly
+* Moving the fall of phi1 moves the strobe and the end of the compare window together.
+* A run whose metered input is not 62 nA within 10 % voids the figure.
+let short = 10n
+let long = 224n
+let long_time = 0
+let long_seen = 0
+let step = 0
+repeat 9
+  if step = 0
+    let width = long
+  else
+    let width = (short + long) / 2
+  end
+  alterparam strobe_width = $&width
+  let both = 1
+  let worst_delay = 0
+  let side = 0
+  while side < 2
+    let sign = 1 - 2 * side
+    let value = previous[side]
+    alterparam sig_prev = $&value
+    let value = sign * target - sender_error[side]
+    alterparam sig_test = $&value
+    let value = decision_az[side]
+    alterparam d_prev = $&value
+    let value = decision_cmp[side]
+    alterparam d_test = $&value
     reset
     tran 0.5n 1u
     meas tran decision find v(d) at=995n
     meas tran decision_before find v(d) at=745n
-    meas tran current_p avg i(vmeter_ap) from=$&window_start to=$&window_end
-    meas tran current_n avg i(vmeter_an) from=$&window_start to=$&window_end
+    meas tran current_p avg i(vmeter_ap) from=900n to=970n
+    meas tran current_n avg i(vmeter_an) from=900n to=970n
     meas tran clock_time when v(clk_cd)=$&half rise=1 from=700n
     let output_time = clock_time
     let toggled = 0
-    if $sign > 0 & decision > half & decision_before < half & decision_before > -0.5
+    if sign > 0 & decision > half & decision_before < half & decision_before > -0.5
       let toggled = 1
     end
-    if $sign < 0 & decision < half & decision > -0.5 & decision_before > half
+    if sign < 0 & decision < half & decision > -0.5 & decision_before > half
       let toggled = 1
     end
     set toggled_text = "$&toggled"
@@ -182,43 +114,47 @@ foreach sign 1 -1
     let decided = $decision_text
     let input_current = $current_text
     let delay = $time_text
+    let correct = $toggled_text
     if decided < -0.5
       let valid = 0
     end
-    let correct = $toggled_text
-    if step = 0 & correct = 0
+    if abs(input_current - sign * target) > 0.1 * target
       let valid = 0
+      echo "sign $&sign metered $&input_current A, outside 62 nA +- 10 %"
     end
-    if correct = 1
-      let long = width
-      let long_time = delay
-      let long_seen = 1
-    else
-      let short = width
+    if correct = 0
+      let both = 0
     end
-    echo "sign $sign width $&width input $&input_current d $&decided delay $&delay"
-    let step = step + 1
+    if delay > worst_delay
+      let worst_delay = delay
+    end
+    echo "sign $&sign width $&width input $&input_current d $&decided delay $&delay"
+    let side = side + 1
   end
-  if long_seen = 0
+  if step = 0 & both = 0
     let valid = 0
   end
-  let resolve[side] = long_time * 1e9
-  let side = side + 1
+  if both = 1
+    let long = width
+    let long_time = worst_delay
+    let long_seen = 1
+  else
+    let short = width
+  end
+  let step = step + 1
+end
+if long_seen = 0
+  let valid = 0
 end
 
-* report the worse sign
-let resolve_ns = resolve[0]
-if resolve[1] > resolve_ns
-  let resolve_ns = resolve[1]
-end
+* report the worse sign at the earliest common strobe
+let resolve_ns = long_time * 1e9
+let strobe_ns = long * 1e9
 if valid = 0
   let resolve_ns = 1e6
-  echo "a decision was wrong at the full comparison window"
+  echo "a run was void or a decision was wrong at the full comparison window"
 end
-let resolve_pos_ns = resolve[0]
-let resolve_neg_ns = resolve[1]
-echo "resolve_pos_ns = $&resolve_pos_ns"
-echo "resolve_neg_ns = $&resolve_neg_ns"
+echo "strobe_ns = $&strobe_ns"
 echo "resolve_ns = $&resolve_ns"
 .endc
 .end

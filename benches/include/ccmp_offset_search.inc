@@ -1,0 +1,170 @@
+* Comparator threshold search at the converter phases
+
+* shunt every node with 1 Tohm
+* Without it the operating point after a reset fails to converge for some mismatch
+* seeds at ss and the run stalls; 1 pA per volt moves the offset by about 0.01 nA.
+.option rshunt=1e12
+.param sig_prev=1u sig_test=0 strobe_width=224n d_prev=1 d_test=1
+.csparam known_offset={known_offset}
+.csparam d_flip={d_flip}
+.csparam vdd_level={vdd}
+
+* pull the known offset current from line ap after its meter
+Iknown line_ap vss {known_offset}
+
+.control
+save v(d) i(vmeter_ap) i(vmeter_an)
+
+* keep defaults in the const plot
+* A measure that fails leaves no vector in its own plot, so the name then reads
+* these defaults (-1 for a decision) and the run is marked invalid.
+setplot const
+let decision = -1
+let current_p = 0
+let current_n = 0
+let valid = 1
+
+* measure the sender's own differential error at zero input
+* Read it in the first 100 ns of auto-zero, because the lines carry only DC here.
+alterparam sig_prev = 0
+alterparam sig_test = 0
+reset
+tran 2n 100n
+meas tran current_p avg i(vmeter_ap) from=50n to=100n
+meas tran current_n avg i(vmeter_an) from=50n to=100n
+set error_text = "$&current_p - $&current_n"
+setplot const
+destroy all
+let sender_error = $error_text
+echo "sender error at zero input: $&sender_error A"
+
+* list the previous stage's decision in auto-zero and in comparison
+* The first case holds it at one. With d_flip set, two more cases switch it in
+* the gap before the comparison, and their thresholds are compared with the first.
+set cases = ( 11 )
+if d_flip > 0
+  set cases = ( 11 01 10 )
+end
+let shift_worst = 0
+let case_index = 0
+
+foreach case $cases
+  let code = $case
+  let decision_az = floor(code / 10)
+  let decision_cmp = code - 10 * decision_az
+  alterparam d_prev = $&decision_az
+  alterparam d_test = $&decision_cmp
+
+  * search from a previous input above, then below
+  * Each side steps out from its first guess, doubling the step until d flips, and
+  * then halves the bracket down to the resolution. The input is read on the copy A
+  * meters, because after the twin-copy auto-zero the comparator decides on copy A.
+  let resolution = 1.5n
+  let side = 0
+  let threshold = vector(2)
+  let guess = -sender_error
+  let first_stride = 12n
+  foreach previous 1u -1u
+    let middle = guess
+    let stride = first_stride
+    let low = 0
+    let high = 0
+    let low_seen = 0
+    let high_seen = 0
+    let current_low = 0
+    let current_high = 0
+    let step = 0
+    let searching = 1
+    while searching > 0
+      alterparam sig_prev = $previous
+      alterparam sig_test = $&middle
+      reset
+      tran 2n 1u
+      meas tran decision find v(d) at=995n
+      meas tran current_p avg i(vmeter_ap) from=900n to=970n
+      meas tran current_n avg i(vmeter_an) from=900n to=970n
+      set decision_text = "$&decision"
+      set current_text = "$&current_p - $&current_n"
+      setplot const
+      destroy all
+      let step = step + 1
+      let decided = $decision_text
+      let input_current = $current_text
+      echo "previous $previous step $&step input $&input_current d $&decided"
+
+      * keep the closest input on each side of the threshold
+      if decided < -0.5
+        let valid = 0
+        let searching = 0
+      end
+      if decided > vdd_level / 2
+        let high = middle
+        let high_seen = 1
+        let current_high = input_current
+      else
+        let low = middle
+        let low_seen = 1
+        let current_low = input_current
+      end
+
+      * pick the next input
+      if low_seen = 0
+        let middle = high - stride
+        let stride = 2 * stride
+      end
+      if high_seen = 0
+        let middle = low + stride
+        let stride = 2 * stride
+      end
+      * Stop just above the resolution, because rounding can leave the last bracket
+      * slightly wider than it and cost one more run.
+      if low_seen = 1 & high_seen = 1
+        let middle = (low + high) / 2
+        if high - low < 1.05 * resolution
+          let searching = 0
+        end
+      end
+      if step >= 16
+        let searching = 0
+      end
+    end
+
+    * start the other side at this threshold
+    if low_seen = 0 | high_seen = 0
+      let valid = 0
+    end
+    let threshold[side] = (current_low + current_high) / 2
+    let guess = (low + high) / 2
+    let first_stride = resolution
+    let side = side + 1
+  end
+
+  * report the mean of both thresholds
+  let offset = 1e9 * (threshold[0] + threshold[1]) / 2
+  let hysteresis = 1e9 * (threshold[0] - threshold[1])
+  if valid = 0
+    let offset = 1e6
+    echo "search did not bracket the threshold"
+  end
+  if case_index = 0
+    let offset_held = offset
+    if known_offset = 0
+      echo "offset_na = $&offset"
+    else
+      echo "offset_known_na = $&offset"
+    end
+    echo "hysteresis_na = $&hysteresis"
+  else
+    let shift = offset - offset_held
+    echo "decisions $case threshold shift $&shift nA"
+    if abs(shift) > abs(shift_worst)
+      let shift_worst = shift
+    end
+  end
+  let case_index = case_index + 1
+end
+if d_flip > 0
+  echo "dflip_shift_na = $&shift_worst"
+end
+rusage totalcputime
+.endc
