@@ -49,7 +49,7 @@ xrefb6 b7p b7n d6 db6 vrp vrpc vrn vrnc vdd vss ref_slave
 xccmp7 b7p b7n a7p a7n d7 db7 p1 p1d p2 p2d vbn vcn vbp vcp vdd vss ccmp
 xdummy7 a7p a7n p2b vbn vcn vbp vcp vdd vss dummy_rx
 
-* wire loads, 20 fF a line and 100 fF a clock
+* wire loads, 20 fF a line, 100 fF a clock and 100 fF a bias bus line
 cw_a1p a1p vss 20f
 cw_a1n a1n vss 20f
 cw_b1p b1p vss 20f
@@ -96,4 +96,12 @@ cw_db3 db3 vss 20f
 cw_db4 db4 vss 20f
 cw_db5 db5 vss 20f
 cw_db6 db6 vss 20f
+cw_vbn vbn vss 100f
+cw_vcn vcn vss 100f
+cw_vbp vbp vss 100f
+cw_vcp vcp vss 100f
+cw_vrn vrn vss 100f
+cw_vrnc vrnc vss 100f
+cw_vrp vrp vss 100f
+cw_vrpc vrpc vss 100f
 .ends
