@@ -68,8 +68,8 @@ save v(vdd) v(phi2) v(clk_logic) v(stair) v(valid) v(c0) v(c1) v(c2) v(c3) v(c4)
 + v(xadc.a7p) v(xadc.a7n) v(xadc.b7p) v(xadc.b7n)
 * restore the default trtol of 7, which ngspice lowers to 1 for the XSPICE bridges
 set xtrtol=7
-* take the operating point from a short transient, because every other method fails on the latches
-optran 0 0 0 50n 5u 0
+* go straight to the transient operating point, because gmin and source stepping fail on the latches
+optran 0 0 0 100n 10u 0
 tran 1n 17.2u
 rusage totalcputime
 
