@@ -13,7 +13,7 @@ FLOW_HOME ?= /opt/orfs/flow
 NGSPICE_LIB ?= $(abspath $(dir $(shell command -v ngspice))../lib/ngspice)
 export PDK_ROOT FLOW_HOME
 
-.PHONY: setup tools test check convert cosim align-bench align-flow mc-front ccmp-op clean
+.PHONY: setup tools test check convert cosim align-bench align-flow mc-front mc-converter ccmp-op clean
 
 # install the Python packages the scripts import
 setup:
@@ -74,6 +74,11 @@ align-flow:
 mc-front:
 	@mkdir -p $(BUILD)
 	signoff sim records/records.toml csha_gain --corner $(CORNER) --samples 40 -j 4 | tee $(BUILD)/mc-front-$(CORNER).log
+
+# whole converter over three mismatch seeds at one corner, codes beside the stage 1 and 2 thresholds
+mc-converter: cosim
+	@mkdir -p $(BUILD)
+	signoff sim records/records.toml dc_codes --corner $(CORNER) --samples 3 -j 3 | tee $(BUILD)/mc-converter-$(CORNER).log
 
 # comparator operating point at the slow corner, every device's saturation margin
 ccmp-op:

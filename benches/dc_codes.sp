@@ -36,10 +36,10 @@ vstair stair 0
 + 9600.0n -1687.50n
 + 9601.0n 3962.50n
 + 10100.0n 3962.50n
-+ 10101.0n -62.50n
-+ 10600.0n -62.50n
-+ 10601.0n 62.50n
-+ 11100.0n 62.50n
++ 10101.0n -37.50n
++ 10600.0n -37.50n
++ 10601.0n 37.50n
++ 11100.0n 37.50n
 + 11101.0n 812.50n
 + 11600.0n 812.50n
 + 11601.0n -687.50n

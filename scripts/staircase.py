@@ -7,8 +7,9 @@ PERIOD = 500e-9
 STEP_AT = 100e-9
 EDGE = 1e-9
 
-# code centres, with four inputs 0.3 LSB beside the stage 2 thresholds (+-FS/2)
-# right after an input of the opposite sign, so D1 flips just before them
+# code centres, with two inputs 0.3 LSB either side of the stage 1 threshold and
+# four beside the stage 2 thresholds (+-FS/2), each of these four right after an
+# input of the opposite sign, so D1 flips just before them
 STAIRCASE = [
     ("code", 2), ("code", 125), ("code", 10), ("code", 117), ("code", 20),
     ("current", FULL_SCALE / 2 + 0.3 * LSB),
@@ -18,7 +19,7 @@ STAIRCASE = [
     ("current", -FULL_SCALE / 2 + 0.3 * LSB),
     ("code", 50),
     ("current", FULL_SCALE / 2 - 0.3 * LSB),
-    ("code", 63), ("code", 64), ("code", 70), ("code", 58), ("code", 76), ("code", 45),
+    ("current", -0.3 * LSB), ("current", 0.3 * LSB), ("code", 70), ("code", 58), ("code", 76), ("code", 45),
     ("code", 108), ("code", 0), ("code", 80), ("code", 127),
 ]
 
