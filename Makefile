@@ -13,7 +13,7 @@ FLOW_HOME ?= /opt/orfs/flow
 NGSPICE_LIB ?= $(abspath $(dir $(shell command -v ngspice))../lib/ngspice)
 export PDK_ROOT FLOW_HOME
 
-.PHONY: setup tools test check convert cosim align-bench align-flow mc-front mc-converter ccmp-op clean
+.PHONY: setup tools test check convert cosim align-bench align-flow mc-front mc-converter input-cm over-range ccmp-op clean
 
 # install the Python packages the scripts import
 setup:
@@ -79,6 +79,16 @@ mc-front:
 mc-converter: cosim
 	@mkdir -p $(BUILD)
 	signoff sim records/records.toml dc_codes --corner $(CORNER) --samples 3 -j 3 | tee $(BUILD)/mc-converter-$(CORNER).log
+
+# whole converter with an input common mode of +2 uA and -2 uA at one corner
+input-cm: cosim
+	@mkdir -p $(BUILD)
+	signoff sim records/records.toml input_cm --corner $(CORNER) --at input_cm=2u,-2u -j 2 | tee $(BUILD)/input-cm-$(CORNER).log
+
+# whole converter with inputs up to 1.5 FS at one corner
+over-range: cosim
+	@mkdir -p $(BUILD)
+	signoff sim records/records.toml over_range --corner $(CORNER) | tee $(BUILD)/over-range-$(CORNER).log
 
 # comparator operating point at the slow corner, every device's saturation margin
 ccmp-op:

@@ -4,114 +4,14 @@ dc_codes: whole converter converting a DC staircase
 .param ramp_start=1 ramp_end=1n clock_start=0
 .model align_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/bit_align_cosim.vvp"]
 
-* 24 DC inputs after 6 warm-up samples, one a period
-* made by scripts/staircase.py --warmup 6
-vstair stair 0
-+ pwl(
-+ 0.0n -7687.50n
-+ 3600.0n -7687.50n
-+ 3601.0n 7687.50n
-+ 4100.0n 7687.50n
-+ 4101.0n -6687.50n
-+ 4600.0n -6687.50n
-+ 4601.0n 6687.50n
-+ 5100.0n 6687.50n
-+ 5101.0n -5437.50n
-+ 5600.0n -5437.50n
-+ 5601.0n 4037.50n
-+ 6100.0n 4037.50n
-+ 6101.0n -4187.50n
-+ 6600.0n -4187.50n
-+ 6601.0n 4562.50n
-+ 7100.0n 4562.50n
-+ 7101.0n -4037.50n
-+ 7600.0n -4037.50n
-+ 7601.0n -2937.50n
-+ 8100.0n -2937.50n
-+ 8101.0n 3062.50n
-+ 8600.0n 3062.50n
-+ 8601.0n -3962.50n
-+ 9100.0n -3962.50n
-+ 9101.0n -1687.50n
-+ 9600.0n -1687.50n
-+ 9601.0n 3962.50n
-+ 10100.0n 3962.50n
-+ 10101.0n -37.50n
-+ 10600.0n -37.50n
-+ 10601.0n 37.50n
-+ 11100.0n 37.50n
-+ 11101.0n 812.50n
-+ 11600.0n 812.50n
-+ 11601.0n -687.50n
-+ 12100.0n -687.50n
-+ 12101.0n 1562.50n
-+ 12600.0n 1562.50n
-+ 12601.0n -2312.50n
-+ 13100.0n -2312.50n
-+ 13101.0n 5562.50n
-+ 13600.0n 5562.50n
-+ 13601.0n -7937.50n
-+ 14100.0n -7937.50n
-+ 14101.0n 2062.50n
-+ 14600.0n 2062.50n
-+ 14601.0n 7937.50n
-+ )
+.include $ROOT/benches/include/dc_staircase.inc
 
 * logic reset
 vreset rst_n 0 pwl(0 0 300n 0 301n {vdd})
 
-.control
-save v(vdd) v(phi2) v(clk_logic) v(stair) v(valid) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) i(vdd)
-+ v(xadc.a1p) v(xadc.a1n) v(xadc.b1p) v(xadc.b1n) v(xadc.a2p) v(xadc.a2n) v(xadc.b2p) v(xadc.b2n)
-+ v(xadc.a3p) v(xadc.a3n) v(xadc.b3p) v(xadc.b3n) v(xadc.a4p) v(xadc.a4n) v(xadc.b4p) v(xadc.b4n)
-+ v(xadc.a5p) v(xadc.a5n) v(xadc.b5p) v(xadc.b5n) v(xadc.a6p) v(xadc.a6n) v(xadc.b6p) v(xadc.b6n)
-+ v(xadc.a7p) v(xadc.a7n) v(xadc.b7p) v(xadc.b7n)
-* restore the default trtol of 7, which ngspice lowers to 1 for the XSPICE bridges
-set xtrtol=7
-* go straight to the transient operating point, because gmin and source stepping fail on the latches
-optran 0 0 0 100n 10u 0
-tran 1n 17.2u
-rusage totalcputime
-
-* supply power over the converting part of the run
-meas tran supply_current avg i(vdd) from=3.5u to=17u
-meas tran supply_voltage avg v(vdd) from=3.5u to=17u
-let power_mw = -supply_current * supply_voltage * 1e3
-echo "power_mw = $&power_mw"
-
-* line voltage range after the warm-up
-let line_min = 10
-let line_max = -10
-foreach line a1p a1n b1p b1n a2p a2n b2p b2n a3p a3n b3p b3n a4p a4n b4p b4n a5p a5n b5p b5n a6p a6n b6p b6n a7p a7n b7p b7n
-  meas tran low_$line min v(xadc.$line) from=3.5u to=17u
-  meas tran high_$line max v(xadc.$line) from=3.5u to=17u
-  let low = low_$line
-  let high = high_$line
-  echo "line $line from $&low to $&high V"
-  if low < line_min
-    let line_min = low
-  end
-  if high > line_max
-    let line_max = high
-  end
-end
-echo "line_min_v = $&line_min"
-echo "line_max_v = $&line_max"
-
-* waveforms for the code check
-set wr_singlescale
-set wr_vecnames
-let iin = v(stair)
-let phi2 = v(phi2)
-let clk = v(clk_logic)
-let valid = v(valid)
-let c0 = v(c0)
-let c1 = v(c1)
-let c2 = v(c2)
-let c3 = v(c3)
-let c4 = v(c4)
-let c5 = v(c5)
-let c6 = v(c6)
-wrdata dc_codes.dat phi2 clk iin valid c0 c1 c2 c3 c4 c5 c6
-.endc
+* run to the last code and record it
+.param stop_time=17.2u
+.csparam stop_time={stop_time}
+.csparam judge_end={stop_time - 0.2u}
+.include $ROOT/benches/include/converter_codes.inc
 .end

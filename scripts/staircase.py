@@ -23,10 +23,21 @@ STAIRCASE = [
     ("code", 108), ("code", 0), ("code", 80), ("code", 127),
 ]
 
+# inputs up to 1.5 FS, each followed by an in-range input, often of the other sign
+OVER_RANGE = [
+    ("current", 1.5 * FULL_SCALE), ("code", 100), ("current", -1.5 * FULL_SCALE), ("code", 30),
+    ("current", 1.25 * FULL_SCALE), ("code", 2), ("current", -1.25 * FULL_SCALE), ("code", 125),
+    ("current", 1.5 * FULL_SCALE), ("current", -1.5 * FULL_SCALE), ("code", 64),
+    ("current", 1.1 * FULL_SCALE), ("code", 63), ("current", -1.1 * FULL_SCALE), ("code", 70),
+    ("current", 1.5 * FULL_SCALE), ("code", 10), ("current", -1.5 * FULL_SCALE), ("code", 117),
+    ("code", 50), ("current", 1.5 * FULL_SCALE), ("code", 80), ("current", -1.5 * FULL_SCALE), ("code", 45),
+]
+SEQUENCES = {"dc": STAIRCASE, "over_range": OVER_RANGE}
 
-def currents():
+
+def currents(sequence):
     values = []
-    for kind, value in STAIRCASE:
+    for kind, value in sequence:
         values.append(-FULL_SCALE + (value + 0.5) * LSB if kind == "code" else value)
     return values
 
@@ -44,12 +55,13 @@ def pwl(values, warmup):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--warmup", type=int, default=3)
+    parser.add_argument("--sequence", choices=sorted(SEQUENCES), default="dc")
     arguments = parser.parse_args()
 
     # print a SPICE continuation block
-    print(f"* made by scripts/staircase.py --warmup {arguments.warmup}")
+    print(f"* made by scripts/staircase.py --warmup {arguments.warmup} --sequence {arguments.sequence}")
     print("+ pwl(")
-    for time, value in pwl(currents(), arguments.warmup):
+    for time, value in pwl(currents(SEQUENCES[arguments.sequence]), arguments.warmup):
         print(f"+ {time * 1e9:.1f}n {value * 1e9:.2f}n")
     print("+ )")
 
