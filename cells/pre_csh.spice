@@ -25,7 +25,7 @@ Xskt vsink vsink skm vss sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.5
 Xskb skm vsink vss vss sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * make the damper gate from a replica on the regulated voltage
-* Six narrow devices in series set 0.45 to 0.55 V of overdrive at 1 uA. At ss the source saturates
+* Six narrow devices in series set 0.44 to 0.55 V of overdrive at 1 uA. At ss the source saturates
 * near the supply, which still leaves 0.3 V, because the regulated node sits near 0.6 V.
 Xdms vdamp vbl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xdm1 vdamp vdamp dm1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -47,8 +47,14 @@ Xinp xp cm vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=4
 Xinn xn cm vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * The holder gates are valid in both phases, so the common-mode loop runs continuously.
 Xcmfb gtp gtn ref cm vdd vdd vss cmfb
-* slow the common-mode correction below the sample loop crossover
+* slow the common-mode correction, about 13 pF on the sink gates
+* The short sense copies in cmfb do not follow the square law of the long units, so a full-scale
+* step moves the sensed common mode a little. A slow correction keeps that from moving the
+* held value within a sample, and it raises the common-mode margin to about 50 degrees.
 Xcmc vss cm vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xcmd vss cm vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xcme vss cm vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xcmf vss cm vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * boost, gm/Id near 20, long-channel load
 Xbop bcp xp vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -56,7 +62,7 @@ Xblp bcp vbl vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps
 Xbon bcn xn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xbln bcn vbl vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* convey, about 7 uA, most of it from a large static source
+* convey, about 6.5 uA, most of it from a large static source
 * The conveyor then stays on through a full-scale step, so the input stays regulated while the
 * loop slews and the sensor capacitance takes no charge.
 Xcvp dp bcp xp vss sky130_fd_pr__nfet_01v8 w=6 l=0.6 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -77,7 +83,7 @@ Xlbn kn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2
 * fold with a current gain of four
 * The loop output follows the held gates down to 0.2 V at ss, where a biased cascode does not fit.
 * The mirror runs in weak inversion and a stacked replica holds its drain near 0.09 V, which
-* still saturates it and gives 59 to 67 dB of loop gain.
+* still saturates it and gives 60 to 68 dB of loop gain.
 Xsmp fp kp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xfdp fp fp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xfmp fmp fp vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -87,7 +93,7 @@ Xfdn fn fn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.
 Xfmn fmn fn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xfcn an vfc fmn vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.6 ps=240.6
 Xfrs vfc vbl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xfrt vfc vfc vfm vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+Xfrt vfc vfc vfm vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 Xfrb vfm vfc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pass the static excess to the loop output when the sense diode cuts off

@@ -14,11 +14,13 @@ While a csha holds, its holders are steered to ground through a series pair of s
 
 pre_csh keeps its holder on the input node in both phases. The holder gate tracks the sensor current all the time, and the gates of the two output copies are joined to it while clk_t is high and keep its voltage from the fall of clk_t. The input node therefore stays at one regulated voltage in track and in hold, and the sensor pins are never switched.
 
-The input node is regulated by a booster nfet at gm/Id near 20 with a long-channel pfet load, which drives the gate of an nfet conveyor. It sits at about 0.56 V at tt, 0.60 V at ss and 0.51 V at ff. The conveyor carries about 6.5 uA. Most of it comes from a large static pfet, and the rest, about 1 uA, flows in a level-shifted pfet sense diode. The sense current is mirrored with a gain of one into an nfet diode and with a gain of four onto the loop output, which drives the holder gate. The loop output follows the holder gate down to 0.2 V at ss, so the output mirror runs in weak inversion under a wide cascode whose gate comes from a stacked replica, which holds the mirror drain near 0.09 V. When a large step cuts the sense diode off, an overflow pfet passes the excess of the static source to the loop output, so the loop slews quickly in both directions. In normal operation the overflow carries only its 0.1 uA rest current.
+The input node is regulated by a booster nfet at gm/Id near 20 with a long-channel pfet load, which drives the gate of an nfet conveyor. The pins sit at 0.55 to 0.57 V at tt, 0.59 to 0.61 V at ss and 0.50 to 0.53 V at ff over the full-scale steps of pre_csh_settle. The conveyor carries about 6.5 uA. Most of it comes from a large static pfet, and the rest, about 1 uA, flows in a level-shifted pfet sense diode. The sense current is mirrored with a gain of one into an nfet diode and with a gain of four onto the loop output, which drives the holder gate. The loop output follows the holder gate down to 0.2 V at ss, so the output mirror runs in weak inversion under a wide cascode whose gate comes from a stacked replica, which holds the mirror drain near 0.09 V. When a large step cuts the sense diode off, an overflow pfet passes the excess of the static source to the loop output, so the loop slews quickly in both directions. In normal operation the overflow carries only its 0.1 uA rest current.
 
-A triode nfet of about 2 kohm (1.98, 2.30 and 1.97 kohm at tt, ss and ff, damper_pos_ohm of pre_csh_settle) joins each pin to its regulated node and damps the resonance of the regulated node with the 5 pF sensor. Its gate comes from a stack of six narrow nfets at 1 uA standing on a diode that copies the regulated voltage. Its overdrive stays at 0.3 V or more, because at ss the stack saturates near the supply while the regulated node sits near 0.6 V.
+A triode nfet of about 2 kohm joins each pin to its regulated node and damps the resonance of the regulated node with the 5 pF sensor. Its gate comes from a stack of six narrow nfets at 1 uA standing on a diode that copies the regulated voltage. Its overdrive stays at 0.3 V or more, because at ss the stack saturates near the supply while the regulated node sits near 0.6 V.
 
-cmfb compares the two holder gates with a reference gate and drives the common gate of the two input sinks, which also carries a MOS capacitor that keeps the common-mode correction below the sample loop crossover. Its enable is tied high, because the holder gates are valid in both phases. The reference is the gate of half an output copy, loaded by half a sink and closed through an nfet follower. Half a copy keeps the finger width of the units, so it falls in the same model bin.
+cmfb compares the two holder gates with a reference gate and drives the common gate of the two input sinks, which also carry about 13 pF of MOS capacitance. cmfb senses with short copies that do not follow the square law of the long units, so a full-scale step moves the sensed common mode a little, and the slow correction keeps that from moving the held value within a sample. Its enable is tied high, because the holder gates are valid in both phases. The reference is the gate of half an output copy, loaded by half a sink and closed through an nfet follower. Half a copy keeps the finger width of the units, so it falls in the same model bin.
+
+The operating points in the table below come from a scratch .op deck of a tracking pre_csh at zero input at tt, with the bias bus of sample_loop. That deck is not kept in the project.
 
 | part, per side | devices (W/L in um) | operating point at tt |
 |---|---|---|
@@ -30,6 +32,7 @@ cmfb compares the two holder gates with a reference gate and drives the common g
 | sense diode and level shift | pfet 1/1, nfet 16/0.5 | 1 uA each |
 | fold | nfet diode 4/1, mirror 16/1 under a 120/0.5 cascode, pfet pull-up 8/8 with cascode | 1 uA and 4 uA |
 | holder gate capacitor, stand-in while holding | MIM 26 x 26 um, MIM 30 x 30 um | 1.35 pF, 1.8 pF |
+| sink gate capacitor, shared | four nfets 20/20 as MOS capacitors | about 13 pF |
 
 The loop switch between the loop output and the holder gate opens only while clk_t and clk_h are both high. That state never occurs in the converter, and the loop-gain benches use it to open the loop. While clk_t is low, a 1.8 pF stand-in capacitor joins the holder gate in place of the copy gates, so the loop has about the same crossover in both phases. The stand-in rejoins just after the sampling instant, and the loop absorbs the charge it brings during the hold.
 
@@ -98,22 +101,23 @@ The pre_csh entries above belong to the first cut. The table below gives the reb
 
 | figure (bench) | tt | ss, 1.7 V, -10 C | ff, 1.9 V, 70 C | limit or target |
 |---|---|---|---|---|
-| pre_csh_pm_deg (sample_loop) | 57.6 | 52.7 | 56.0 | at least 45 |
-| pre_csh_gm_db (sample_loop) | 8.4 | 7.3 | 8.0 | |
-| sample loop crossover, MHz (sample_loop) | 4.7 | 5.2 | 4.6 | about 10 |
-| loop gain at 1 kHz, dB (sample_loop) | 63.7 | 59.3 | 66.5 | |
-| pre_cm_pm_deg (cm_loop) | 48.5 | 47.6 | 48.9 | at least 45 |
-| pre_noise_na, nA rms (front_noise) | 28.2 | 27.1 | 30.5 | about 10 |
-| input_noise_na with the first-cut csha, nA rms (front_noise) | 42.8 | 43.3 | 43.4 | at most 30 |
-| hd3_dbc (pre_csh_hd3) | -47.1 | -51.7 | -44.8 | at most -55 |
-| worst_err_pct, % of 8 uA (pre_csh_settle) | 0.12 | 0.18 | 0.42 | about 0.1 |
-| held error after a like full-scale sample, % (pre_csh_settle) | -0.12, +0.11 | -0.15, +0.18 | -0.10, +0.08 | about 0.1 |
-| held error after an opposite full-scale sample, % (pre_csh_settle) | +0.11, -0.11, +0.12 | -0.17, +0.17, -0.17 | +0.41, -0.41, +0.42 | about 0.1 |
-| zero_offset_na (pre_csh_settle) | -1.7 | -4.6 | -5.0 | |
-| line_common_na (pre_csh_settle) | -191 | -273 | -196 | |
-| damper_vov, V (pre_csh_settle) | 0.44 | 0.30 | 0.55 | at least 0.3 |
+| pre_csh_pm_deg (sample_loop) | 57.3 | 52.3 | 55.7 | at least 45 |
+| pre_csh_gm_db (sample_loop) | 8.3 | 7.2 | 7.9 | |
+| sample loop crossover, MHz (sample_loop) | 4.8 | 5.3 | 4.6 | about 10 |
+| loop gain at 1 kHz, dB (sample_loop) | 64.8 | 60.3 | 67.5 | |
+| pre_cm_pm_deg (cm_loop) | 53.4 | 49.2 | 54.1 | at least 45 |
+| pre_noise_na, nA rms (front_noise) | 28.5 | 27.6 | 30.8 | about 10 |
+| input_noise_na with the first-cut csha, nA rms (front_noise) | 43.0 | 43.5 | 43.6 | at most 30 |
+| hd3_dbc (pre_csh_hd3) | -47.9 | -51.2 | -45.8 | at most -55 |
+| worst_err_pct, % of 8 uA (pre_csh_settle) | 0.09 | 0.20 | 0.11 | about 0.1 |
+| error after a like full-scale sample, +FS and -FS, % (pre_csh_settle) | -0.09, +0.07 | -0.16, +0.17 | -0.07, +0.03 | about 0.1 |
+| error after an opposite full-scale sample, three cases, % (pre_csh_settle) | -0.03, +0.05, -0.05 | -0.20, +0.20, -0.20 | +0.11, -0.05, +0.06 | about 0.1 |
+| zero_offset_na (pre_csh_settle) | -1.7 | -4.4 | -5.3 | |
+| line_common_na (pre_csh_settle) | -206 | -368 | -238 | |
+| damper_pos_ohm (pre_csh_settle) | 1975 | 2305 | 1963 | about 2000 |
 | damper_change_ohm over +-4 uA per side (pre_csh_settle) | -13 | +14 | -15 | under 100 |
-| pre_supply_ua, transient (pre_csh_settle) | 104.8 | 105.1 | 102.8 | about 70 at tt |
+| damper_vov, V (pre_csh_settle) | 0.44 | 0.30 | 0.55 | at least 0.3 |
+| pre_supply_ua, from the transient (pre_csh_settle) | 104.5 | 104.1 | 102.9 | about 70 at tt |
 
 With five mismatch samples at tt (bench-made bias bus, first-cut cells) the csha residue offset (gain_error_offset_na) spread over -1.99 to +2.15 uA, the gain line fit over -1.37 to +0.75%, and the pre_csh copy A minus copy B offset over -211 to +8 nA.
 
@@ -121,6 +125,6 @@ With five mismatch samples at tt (bench-made bias bus, first-cut cells) the csha
 
 The csha is a first cut and misses several targets. The gain error row fails at ss, where samples scatter by about 60 nA with the ref_master bus although the line fit is within 0.2%. With the bench-made bus the same bench gave 0.31, 0.28 and 0.44% at tt, ss and ff, so the settling depends on how the bus recovers from the switching kicks of the cells. The noise estimate is about three times the 30 nA row. Most of it comes from the small fold and level-shift devices and from the booster voltage noise, which the 5 pF sensor turns into input current above 1 MHz. The residue offset with mismatch is far above the 25 nA budget, because every bias current on the input node (sink, actuator, clamp and the conveyor current set by the fold balance) enters the held current on one side only. The csha draws well over its power budget, mainly in the loop (conveyor, level shift, fold and loop output bias) and the replica unit. A held value still carries 20 to 60 nA of the previous sample after an opposite full-scale step.
 
-The rebuilt pre_csh meets both loop margins and holds its dc error near 0.1% (up to 0.18% at ss), but it misses several targets. Its sample loop crosses over near 5 MHz, not 10 MHz, because poles between 15 and 25 MHz in the regulated input and the sense branch leave too little phase above that. HD3 therefore reaches only -45 to -52 dBc. The same crossover and the 2 kohm damper leave 27 to 30 nA of track noise, most of it booster voltage noise that the 5 pF sensor turns into input current. At ss the held gate falls to 0.2 V at the negative extreme of the swing, where the fold cascode runs out of headroom, which sets the larger error there. After an opposite full-scale input the error reaches 0.42% at ff. The cell draws about 105 uA against the 70 uA budget, mostly in the three units with their sinks and in the conveyors with their static sources. The lines carry a common mode of -190 to -270 nA. The dummy receivers of pre_csh_settle cannot absorb it, so a line falls to 0.39 V at ss in that bench.
+The rebuilt pre_csh meets both loop margins and holds its error near 0.1% at tt and ff, but it misses several targets. At ss the held gate falls to 0.2 V at the negative extreme of the swing, where the fold cascode runs out of headroom, and the error reaches 0.20%. The sample loop crosses over near 5 MHz, not 10 MHz, because poles between 15 and 25 MHz in the regulated input and the sense branch leave too little phase above that. HD3 therefore reaches only -46 to -51 dBc. The same crossover and the 2 kohm damper leave 28 to 31 nA of track noise, most of it booster voltage noise that the 5 pF sensor turns into input current. The cell draws about 104 uA against the 70 uA budget, mostly in the three units with their sinks and in the conveyors with their static sources. The lines carry a common mode of -206 to -368 nA, which a receiver must absorb.
 
 ngspice has no periodic noise analysis, so front_noise is an estimate from .noise at frozen clock states. Its 1 kHz lower limit leaves out drift below that frequency.
