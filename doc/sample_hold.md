@@ -49,7 +49,7 @@ cmfb sums the currents of two small copies (1/16 of an output unit) of the held 
 | cmfb | a b ref out en vdd vss |
 | dummy_rx | ip in en vbn vcn vbp vcp vdd vss |
 
-A line counts current positive from the sender into the receiver. clk_td and clk_hd are unused in pre_csh, which takes clk_h only to open its loop in the loop-gain benches. clk_hd is unused in csha, and vbn, vcn are unused in dummy_rx. They are kept for the common port order.
+A line counts current positive from the sender into the receiver. clk_td, clk_hd, vbp and vcp are unused in pre_csh, which takes clk_h only to open its loop in the loop-gain benches and makes its own bias from vbn and vcn. clk_hd is unused in csha, and vbn, vcn are unused in dummy_rx. They are kept for the common port order.
 
 ## Clocking
 
@@ -118,6 +118,8 @@ The pre_csh entries above belong to the first cut. The table below gives the reb
 | damper_change_ohm over +-4 uA per side (pre_csh_settle) | -13 | +14 | -15 | under 100 |
 | damper_vov, V (pre_csh_settle) | 0.44 | 0.30 | 0.55 | at least 0.3 |
 | pre_supply_ua, from the transient (pre_csh_settle) | 104.5 | 104.1 | 102.9 | about 70 at tt |
+
+With four mismatch samples at tt, `signoff sim records/records.toml csha_gain --corner tt --samples 4 -j 1` on the rebuilt pre_csh gave a copy A minus copy B offset (pre_copy_ab_offset_na) of -19.6, +33.2, -33.1 and -38.8 nA, which the front_copy_offset row of that configuration reads as -113 nA at 3 sigma about the mean, against 148 nA in the plan. Four samples give only a rough spread.
 
 With five mismatch samples at tt (bench-made bias bus, first-cut cells) the csha residue offset (gain_error_offset_na) spread over -1.99 to +2.15 uA, the gain line fit over -1.37 to +0.75%, and the pre_csh copy A minus copy B offset over -211 to +8 nA.
 
