@@ -3,32 +3,34 @@
 
 * Master diode, 8 uA
 * gm/Id 18 keeps the saturation voltage near 0.08 V, because the vrp leg sinks on this gate
-* work with their drains at vrp, 0.2 V at ss. The cascode gate vrpg is vrp plus one level
-* shift at the same density, so the master drain sits at vrp and the mirror has no Vds error.
+* work with their drains at vrp, 0.2 V at ss. The cascode gate vrpg is vrp plus one level shift
+* at the same density, so the master drain sits at vrp and the mirror has no Vds error.
+* The devices are small (157 um2) so that the gate settles in 0.15 us. Their mismatch moves
+* every reference together.
 XMASTER_CAS imaster vrpg xm vss sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMASTER0 xm imaster vss vss sky130_fd_pr__nfet_01v8 W=40 L=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMASTER1 xm imaster vss vss sky130_fd_pr__nfet_01v8 W=40 L=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMASTER0 xm imaster vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XMASTER1 xm imaster vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
 
 * Reference source gate vrp, 64 uA
 * The pfet diode at gm/Id 5 leaves only vdd - 1.49 V at ss, so its sinks are uncascoded and
 * copy the master diode eight times. Every source is a slave source with its cascode.
-* vrp carries 25 slave-size gates, and this leg keeps its time constant near 0.45 us.
-XVRP_SNK0 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=40 L=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XVRP_SNK1 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=40 L=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XVRP_SNK2 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=40 L=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XVRP_SNK3 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=40 L=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XVRP_SNK4 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=40 L=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XVRP_SNK5 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=40 L=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XVRP_SNK6 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=40 L=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XVRP_SNK7 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=40 L=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XVRP_SNK8 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=40 L=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XVRP_SNK9 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=40 L=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XVRP_SNK10 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=40 L=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XVRP_SNK11 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=40 L=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XVRP_SNK12 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=40 L=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XVRP_SNK13 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=40 L=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XVRP_SNK14 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=40 L=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XVRP_SNK15 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=40 L=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* vrp carries 25 slave-size gates, and this leg keeps its time constant near 0.4 us.
+XVRP_SNK0 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XVRP_SNK1 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XVRP_SNK2 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XVRP_SNK3 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XVRP_SNK4 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XVRP_SNK5 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XVRP_SNK6 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XVRP_SNK7 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XVRP_SNK8 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XVRP_SNK9 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XVRP_SNK10 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XVRP_SNK11 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XVRP_SNK12 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XVRP_SNK13 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XVRP_SNK14 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XVRP_SNK15 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
 XVRP_SRC0_TOP yrp vrp yrp0 vdd sky130_fd_pr__pfet_01v8 W=24 L=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XVRP_SRC0_BOT yrp0 vrp vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XVRP_CAS0 vrpg vrpc yrp yrp sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -87,14 +89,17 @@ XVRP_LEVEL6 vrpg vrpg vrp vss sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=
 XVRP_LEVEL7 vrpg vrpg vrp vss sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * Pull vrp down while it is high
-* At power-up vrp rides up with vdd, and the leg alone would slew its 70 pF for about 3 us.
-* The weak sense source beats its 1 uA load while vrp is still above its final value, so the
-* kick never pulls vrp below it.
-XVRP_SENSE vrpok vrp vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XVRP_SENSE_LOAD vrpok imaster vss vss sky130_fd_pr__nfet_01v8 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* At power-up vrp rides up with vdd, and the leg alone would slew its 100 pF for about 2 us.
+* The sense source beats its load, which runs only while start is high, while vrp is still
+* above its final value, so the kick never pulls vrp below it.
+XVRP_SENSE vrpok vrp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XVRP_SENSE_LOAD vrpok start vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XVRP_INV_P vrpkick vrpok vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XVRP_INV_N vrpkick vrpok vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XVRP_KICK vrp vrpkick vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Until the leg conducts, vrpg has no path of its own and is dragged below vrp, which cuts off the
+* master cascode. Lift it for as long as the kick runs, which ends before the bus settles.
+XVRPG_LIFT vrpg vrpok vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Detect a dead unit bus
 * Every PMOS gate of the bus rides up with vdd at power-up. up rises only when vbp has fallen
@@ -108,27 +113,33 @@ XSTART_INV_N start up vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as
 
 * Open the cascodes
 * While start is high, the NMOS cascode gates are lifted and the PMOS ones pulled down.
-* XKICK_RNC is a follower, so it lifts vrnc only to about one threshold below start.
+* XKICK_RNC and XKICK_RN are followers, so they lift vrnc and vrn only to about one
+* threshold below start.
 XKICK_RPC vrpc start vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XKICK_CP vcp start vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XKICK_RNC vdd start vrnc vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKICK_RN vdd start vrn vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKICK_CN vcn up vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Fill the master gate
-* The master alone charges the 40 pF on imaster for about 1 us. Current is added only while
+* The master alone charges the 20 pF on imaster for about 0.5 us. Current is added only while
 * XFILL_N, one master device, carries less than XFILL_P, so the fill stops about 0.1 V below the
 * final value. An overshoot would cost much more, because the sinks run at gm/Id 18.
-XFILL_P vmlow up vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XFILL_N vmlow imaster vss vss sky130_fd_pr__nfet_01v8 W=40 L=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XFILL_P vmlow up vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XFILL_N vmlow imaster vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
 XFILLB_P fillb vmlow vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XFILLB_N fillb vmlow vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XKICK_MASTER imaster fillb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Speed up vbn
+* Its 4 uA feed takes about 1 us to charge the 5 pF of unit gates on vbn, and the detector waits for it.
+XFAST_BN vbn up vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Speed up vbp
 * Extra sinks on vbn join the vbp diode while start is high. They take their current from the
 * chain itself, so they cannot pull vbp down on a dead bus and fool the detector.
 XFAST_BPS fbp start vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XFAST_BP vbp vbn fbp vss sky130_fd_pr__nfet_01v8 W=24 L=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XFAST_BP vbp vbn fbp vss sky130_fd_pr__nfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Reference sink gate vrn, 16 uA
 XVRN_SRC0_TOP yrn vrp yrn0 vdd sky130_fd_pr__pfet_01v8 W=24 L=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
@@ -225,11 +236,11 @@ XVRNC_DIO3 vrnc vrnc vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.17
 
 * Reference cascode gate vrpc
 * The feeds sit on the master gate without a cascode, because vrpc falls to 0.22 V at ss.
-* The L=4 diodes hold the slave source drain 0.40 (ff) to 0.47 V (ss) below vdd.
-XVRPC_SNK0 vrpc imaster vss vss sky130_fd_pr__nfet_01v8 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XVRPC_SNK1 vrpc imaster vss vss sky130_fd_pr__nfet_01v8 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XVRPC_SNK2 vrpc imaster vss vss sky130_fd_pr__nfet_01v8 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XVRPC_SNK3 vrpc imaster vss vss sky130_fd_pr__nfet_01v8 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* The L=4 diodes hold the slave source drain 0.41 (ss) to 0.50 V (ff) below vdd.
+XVRPC_SNK0 vrpc imaster vss vss sky130_fd_pr__nfet_01v8 W=7 L=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XVRPC_SNK1 vrpc imaster vss vss sky130_fd_pr__nfet_01v8 W=7 L=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XVRPC_SNK2 vrpc imaster vss vss sky130_fd_pr__nfet_01v8 W=7 L=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XVRPC_SNK3 vrpc imaster vss vss sky130_fd_pr__nfet_01v8 W=7 L=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
 * Decoupled to vdd like vrnc to vss, which also holds it at vdd at power-up.
 XVRPC_CAP vdd vrpc sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1
 XVRPC_DIO0 vrpc vrpc vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
