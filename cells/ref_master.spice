@@ -155,17 +155,17 @@ XVRN_SRC3_TOP yrn vrp yrn3 vdd sky130_fd_pr__pfet_01v8 W=24 L=16 ad=6.96 as=6.96
 XVRN_SRC3_BOT yrn3 vrp vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XVRN_CASP3 vrn vrpc yrn yrn sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XVRN_CAS0 vrn vrnc xrn vss sky130_fd_pr__nfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XVRN_SNK0_TOP xrn vrn xrn0 vss sky130_fd_pr__nfet_01v8 W=7.5 L=16.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
-XVRN_SNK0_BOT xrn0 vrn vss vss sky130_fd_pr__nfet_01v8 W=7.5 L=16.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XVRN_SNK0_TOP xrn vrn xrn0 vss sky130_fd_pr__nfet_01v8 W=7.5 L=17 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XVRN_SNK0_BOT xrn0 vrn vss vss sky130_fd_pr__nfet_01v8 W=7.5 L=17 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XVRN_CAS1 vrn vrnc xrn vss sky130_fd_pr__nfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XVRN_SNK1_TOP xrn vrn xrn1 vss sky130_fd_pr__nfet_01v8 W=7.5 L=16.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
-XVRN_SNK1_BOT xrn1 vrn vss vss sky130_fd_pr__nfet_01v8 W=7.5 L=16.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XVRN_SNK1_TOP xrn vrn xrn1 vss sky130_fd_pr__nfet_01v8 W=7.5 L=17 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XVRN_SNK1_BOT xrn1 vrn vss vss sky130_fd_pr__nfet_01v8 W=7.5 L=17 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XVRN_CAS2 vrn vrnc xrn vss sky130_fd_pr__nfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XVRN_SNK2_TOP xrn vrn xrn2 vss sky130_fd_pr__nfet_01v8 W=7.5 L=16.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
-XVRN_SNK2_BOT xrn2 vrn vss vss sky130_fd_pr__nfet_01v8 W=7.5 L=16.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XVRN_SNK2_TOP xrn vrn xrn2 vss sky130_fd_pr__nfet_01v8 W=7.5 L=17 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XVRN_SNK2_BOT xrn2 vrn vss vss sky130_fd_pr__nfet_01v8 W=7.5 L=17 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XVRN_CAS3 vrn vrnc xrn vss sky130_fd_pr__nfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XVRN_SNK3_TOP xrn vrn xrn3 vss sky130_fd_pr__nfet_01v8 W=7.5 L=16.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
-XVRN_SNK3_BOT xrn3 vrn vss vss sky130_fd_pr__nfet_01v8 W=7.5 L=16.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XVRN_SNK3_TOP xrn vrn xrn3 vss sky130_fd_pr__nfet_01v8 W=7.5 L=17 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XVRN_SNK3_BOT xrn3 vrn vss vss sky130_fd_pr__nfet_01v8 W=7.5 L=17 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
 * Unit sink gate vbn, four units at 1 uA
 * Keep every unit a separate W=1 device, because one wide device mirrors 20% off the W=1 units.

@@ -3,9 +3,9 @@
 
 * Sink, 4 uA
 * size is the gate area against stage 1, and both W and L scale with its root to keep the density.
-* Two halves in series make W/L = 7.5/33 (gm/Id 5.0 at tt) on 248 um2 at size 1.
-XSNK_TOP xs vrn xsm vss sky130_fd_pr__nfet_01v8 W={7.5*sqrt(size)} L={16.5*sqrt(size)} ad={0.29*7.5*sqrt(size)} as={0.29*7.5*sqrt(size)} pd={2*(7.5*sqrt(size)+0.29)} ps={2*(7.5*sqrt(size)+0.29)}
-XSNK_BOT xsm vrn vss vss sky130_fd_pr__nfet_01v8 W={7.5*sqrt(size)} L={16.5*sqrt(size)} ad={0.29*7.5*sqrt(size)} as={0.29*7.5*sqrt(size)} pd={2*(7.5*sqrt(size)+0.29)} ps={2*(7.5*sqrt(size)+0.29)}
+* Two halves in series make W/L = 7.5/34 (gm/Id 4.97 at tt) on 255 um2 at size 1.
+XSNK_TOP xs vrn xsm vss sky130_fd_pr__nfet_01v8 W={7.5*sqrt(size)} L={17*sqrt(size)} ad={0.29*7.5*sqrt(size)} as={0.29*7.5*sqrt(size)} pd={2*(7.5*sqrt(size)+0.29)} ps={2*(7.5*sqrt(size)+0.29)}
+XSNK_BOT xsm vrn vss vss sky130_fd_pr__nfet_01v8 W={7.5*sqrt(size)} L={17*sqrt(size)} ad={0.29*7.5*sqrt(size)} as={0.29*7.5*sqrt(size)} pd={2*(7.5*sqrt(size)+0.29)} ps={2*(7.5*sqrt(size)+0.29)}
 * gm/Id 21
 XSNK_CAS sn vrnc xs vss sky130_fd_pr__nfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 

@@ -10,7 +10,7 @@ The source and the sink are each two equal devices in series, so that the pair r
 |---|---|---|---|
 | source | two pfet W=24 L=16 in series | 4.9 | 768 um2 |
 | source cascode | pfet W=20 L=0.5, well tied to its source | 17 | |
-| sink | two nfet W=7.5 L=16.5 in series | 5.0 | 248 um2 |
+| sink | two nfet W=7.5 L=17 in series | 5.0 | 255 um2 |
 | sink cascode | nfet W=12 L=1 | 21 | |
 | switches | nfet W=1 L=0.15, pfet W=2 L=0.15 | | |
 
@@ -32,10 +32,10 @@ The cascode gates vrpc and vrnc come from four diodes at 1 uA each and carry a 2
 | vcn | cascode gate of that nfet (W=1 L=1) | 1.001 V | 0.997 V | 1.013 V |
 | vbp | gate of a W=2 L=2 pfet at 1 uA | 0.647 V | 0.483 V | 0.821 V |
 | vcp | cascode gate of that pfet (W=2 L=1) | 0.336 V | 0.198 V | 0.487 V |
-| vrn | slave sink gate | 0.918 V | 0.927 V | 0.910 V |
+| vrn | slave sink gate | 0.924 V | 0.932 V | 0.917 V |
 | vrnc | slave sink cascode gate | 1.129 V | 1.152 V | 1.107 V |
 | vrp | slave source gate | 0.351 V | 0.209 V | 0.500 V |
-| vrpc | slave source cascode gate | 0.375 V | 0.225 V | 0.531 V |
+| vrpc | slave source cascode gate | 0.375 V | 0.227 V | 0.532 V |
 
 ### Start-up
 
@@ -71,23 +71,23 @@ ref_power_up ramps the supply and the master together over 1 us with every node 
 
 ## Results
 
-The figures below are from the schematic, made with `signoff sim signoff/adc.toml ref_check --corner CORNER` and `signoff sim signoff/adc.toml ref_power_up --corner CORNER` on the cells of the commit that adds this section. tt is 1.8 V and 27 C, ss is 1.7 V and -10 C, ff is 1.9 V and 70 C.
+The figures below are from the schematic, made with `signoff sim signoff/adc.toml ref_check --corner CORNER` and `signoff sim signoff/adc.toml ref_power_up --corner CORNER` on the cells of the commit that gives the sink its length of 17 um. tt is 1.8 V and 27 C, ss is 1.7 V and -10 C, ff is 1.9 V and 70 C.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | ref_pair_ua | 3.971 | 3.969 | 3.975 |
 | ref_error_pct | 0.023 | 0.013 | 0.083 |
-| ref_line_pct | 0.014 | 0.006 | 0.028 |
-| ref_cm_na | 0.20 | -0.12 | 0.59 |
+| ref_line_pct | 0.015 | 0.007 | 0.031 |
+| ref_cm_na | 0.25 | -0.09 | 0.68 |
 | unit_sink_error_pct | 0.074 | 0.072 | 0.129 |
 | unit_source_error_pct | 0.028 | -0.047 | 0.117 |
-| ref_settle_ns | 10.1 | 9.4 | 12.7 |
-| ref_half_size_pct | -1.02 | -1.37 | -0.71 |
-| ref_sixteenth_size_pct | -4.40 | -7.49 | -1.30 |
+| ref_settle_ns | 10.1 | 9.4 | 13.7 |
+| ref_half_size_pct | -1.01 | -1.35 | -0.70 |
+| ref_sixteenth_size_pct | -4.21 | -7.27 | -1.15 |
 | master_supply_ua | 97.8 | 97.5 | 98.1 |
 | slave_supply_ua | 3.97 | 3.97 | 3.98 |
 | ref_power_up bus_start_us | 3.30 | 3.48 | 3.24 |
-| ref_power_up ref_start_us | 3.86 | 3.79 | 3.87 |
+| ref_power_up ref_start_us | 3.87 | 3.79 | 3.89 |
 
 The supply currents are averages over 0.4 us of the ref_check transient after the bus has settled. master_supply_ua does not include the 8 uA master current, and slave_supply_ua is the source of one pair.
 
@@ -96,6 +96,6 @@ vrp and vrn after the start of the 1 us ramp at ss, from ref_power_up, settle as
 | time | 0.5 us | 1 us | 1.5 us | 2 us | 2.5 us | 3 us | 4 us | 5 us | 10 us |
 |---|---|---|---|---|---|---|---|---|---|
 | vrp (V) | 0.8460 | 0.2959 | 0.1935 | 0.1996 | 0.2032 | 0.2042 | 0.2045 | 0.2045 | 0.2045 |
-| vrn (V) | 0.0038 | 0.5922 | 0.8399 | 0.9301 | 0.9321 | 0.9312 | 0.9307 | 0.9307 | 0.9307 |
+| vrn (V) | 0.0037 | 0.5888 | 0.8360 | 0.9333 | 0.9372 | 0.9366 | 0.9362 | 0.9361 | 0.9361 |
 
 In the converter the first sample after the ramp is taken near 1.25 us, and the power-up row allows 10 samples (to about 6.25 us), so the stage 1 reference is within 0.05% after about five samples.
