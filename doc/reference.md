@@ -22,7 +22,7 @@ The cell takes a parameter `size` (default 1), the gate area against stage 1, wh
 
 The master current flows into a cascoded diode of two nfets at gm/Id 18 (W=28 L=5.6). Sixteen sinks of the same kind pull 64 uA from a diode of sixteen slave sources, whose gate is vrp. These sinks cannot be cascoded, because a pfet at gm/Id 5 needs 1.49 V of |Vgs| at ss, 1.7 V and -10 C, which leaves the vrp diode at 0.21 V. Eight nfet level shifts between the source cascodes and vrp make vrpg, which drives the master cascode, so the master drain follows vrp and the copy has no drain voltage error. Four slave sources on vrp feed a diode of four slave sinks with cascodes, whose gate is vrn. One more slave source feeds four unit diodes (W=1 L=2) and makes vbn, from which the unit bus (vcn, vbp, vcp) is built as before.
 
-The master gate devices are small (157 um2) so that their gate settles quickly. Their mismatch moves every reference together, about 0.2% at 1 sigma, which is a gain error of the whole converter and not a ratio error between pairs.
+The master gate devices are small (157 um2) so that their gate settles quickly. Their mismatch moves every reference together, about 0.4% at 1 sigma, which is a gain error of the whole converter and not a ratio error between pairs.
 
 The cascode gates vrpc and vrnc come from four diodes at 1 uA each and carry a 2 pF MIM capacitor to their rail, because the twelve pairs kick them through their cascodes when they switch.
 
@@ -54,18 +54,20 @@ Run each bench from the project root with `signoff sim signoff/adc.toml BENCH --
 
 ref_check starts the master at 0 with the bus loaded to ground, holds the twelve pairs of adc7 on lines of 0.6 and 1.05 V (copy A with op low, copy B with op high), and toggles d at 10 us and 11 us. Two extra pairs at half and one sixteenth size probe the size parameter.
 
-| figure | meaning | limit |
+| figure | meaning | limit without mismatch |
 |---|---|---|
 | ref_pair_ua | stage 1 copy A, mean of source and sink over both lines | |
 | ref_error_pct | worst stage 1 or 2 device against half the master | ±0.1% |
 | ref_line_pct | worst change of a device from a 0.6 V to a 1.05 V line | 0.05% |
-| ref_ab1_pct, ref_ab2_pct | copy A against copy B, stages 1 and 2 | mismatch only |
-| ref_stage2_pct | stage 2 against stage 1 | mismatch only |
+| ref_ab1_pct, ref_ab2_pct | copy A against copy B, stages 1 and 2 | |
+| ref_stage2_pct | stage 2 against stage 1 | |
 | ref_cm_na | source minus sink of stage 1 copy A | ±5 nA |
 | unit_sink_error_pct, unit_source_error_pct | unit bias devices against 1 uA | ±0.5% |
 | ref_settle_ns | line settling to 4 nA (0.1%) after a d edge | 20 ns |
 | bus_settle_us | stage 1 source within 0.05% after the master starts | |
 | master_supply_ua, slave_supply_ua | supply current of ref_master and of one ref_slave | |
+
+The ratio figures read zero without mismatch, and their spread is given under Mismatch below.
 
 ref_power_up ramps the supply and the master together over 1 us with every node at 0 V and loads the bus like adc7. It prints the bus at times from 0.5 to 10 us, bus_start_us (the last time vbn, vbp, vrn or vrp is more than 0.05% off) and ref_start_us (the same for the stage 1 source and sink).
 
@@ -99,3 +101,18 @@ vrp and vrn after the start of the 1 us ramp at ss, from ref_power_up, settle as
 | vrn (V) | 0.0037 | 0.5888 | 0.8360 | 0.9333 | 0.9372 | 0.9366 | 0.9362 | 0.9361 | 0.9361 |
 
 In the converter the first sample after the ramp is taken near 1.25 us, and the power-up row allows 10 samples (to about 6.25 us), so the stage 1 reference is within 0.05% after about five samples.
+
+## Mismatch
+
+The spread below comes from `signoff sim signoff/adc.toml ref_check --corner tt --samples 16` on the same cells. A pair's current is the mean of its source and sink, so the spread of copy A against copy B corresponds to 0.12% per device, and twice its 1 sigma value (0.24% of 8 uA, 20 nA) is the threshold term at stage 2's input when D1 changes between auto-zero and comparison.
+
+| figure, tt, 16 samples | mean | 1 sigma | range |
+|---|---|---|---|
+| ref_ab1_pct, stage 1 copy A against copy B | 0.044 | 0.121 | -0.202 to 0.260 |
+| ref_ab2_pct, stage 2 copy A against copy B | -0.023 | 0.118 | -0.212 to 0.198 |
+| ref_stage2_pct, stage 2 against stage 1 | 0.016 | 0.070 | -0.079 to 0.189 |
+| ref_pair_ua, value of every reference | 3.973 | 0.017 | 3.951 to 4.001 |
+| ref_cm_na, source minus sink | -1.6 | 7.2 | -11.8 to 10.4 |
+
+The value of every reference moves by 0.43% at 1 sigma with the master devices, which the converter sees as a gain error only. ref_line_pct stays under 0.018% in every sample.
+
