@@ -121,4 +121,4 @@ The value of every reference moves by 0.43% at 1 sigma with the master devices, 
 
 - The size parameter is not used, so the pairs of stages 3 to 6 carry the full stage 1 area. A reduced size needs a geometry that copies the stage 1 stack at every corner.
 - ref_master draws 98 uA, against 32 uA for the first cut, because the vrp leg carries 64 uA and the cascode gates take 4 uA each.
-- The whole-converter power_up bench was not completed on these cells. `signoff sim signoff/adc.toml power_up --corner ss_1v7_m10` stopped at its 30 minute limit, and a copy cut to 9 us had not finished after 25 CPU minutes. ref_check also runs about twice as slowly per simulated microsecond as it did on the first cut, so the time step control around the new master should be examined.
+- The whole-converter power_up bench was not completed on these cells. `signoff sim signoff/adc.toml power_up --corner ss_1v7_m10` stopped at its 30 minute limit, and a copy cut to 9 us had not finished after 25 CPU minutes. ref_check, which now holds two more pairs, also runs about twice as slowly per simulated microsecond as it did on the first cut, so the time step control around the new master should be examined.
