@@ -121,4 +121,4 @@ The value of every reference moves by 0.43% at 1 sigma with the master devices, 
 
 - The size parameter is not used, so the pairs of stages 3 to 6 carry the full stage 1 area. A reduced size needs a geometry that copies the stage 1 stack at every corner.
 - ref_master draws 98 uA, against 32 uA for the first cut, because the vrp leg carries 64 uA and the cascode gates take 4 uA each.
-- The whole-converter power_up bench was not completed on these cells. `signoff sim signoff/adc.toml power_up --corner ss_1v7_m10` stopped at its 30 minute limit, and a copy cut to 9 us had not finished after 25 CPU minutes. ref_check, which now holds two more pairs, also runs about twice as slowly per simulated microsecond as it did on the first cut, so the time step control around the new master should be examined.
+- The whole-converter power_up bench was not completed on these cells. `signoff sim signoff/adc.toml power_up --corner ss_1v7_m10` stopped at its 30 minute limit. A copy of the bench cut to 9 us took 36 CPU minutes at ss and gave settle_samples = 10, with code errors of -48, -17, -37, -4, -5, -3, -2, 0, 0, 2 and -1 LSB on the samples after the ramp. The 2 LSB error comes about 2 us after the stage 1 reference has settled to 0.05%, so it was not traced to the references, and the short record cannot show that the later codes stay within 1 LSB. The run time of the converter on the previous reference cells was not measured on the same base, so the cause of the slower runs is not established. ref_check, which now holds two more pairs, runs about twice as slowly per simulated microsecond as it did on the first cut.
