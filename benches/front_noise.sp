@@ -45,10 +45,10 @@ Csn inn 0 5p
 Itp 0 inp dc 0 ac 0.5
 Itn inn 0 dc 0 ac 0.5
 Xpre inp inn pap pan pbp pbn on on off off vbn vcn vbp vcp vdd 0 pre_csh
-Cwpa pap 0 15f
-Cwna pan 0 15f
-Cwpb pbp 0 15f
-Cwnb pbn 0 15f
+Cwpa pap 0 20f
+Cwna pan 0 20f
+Cwpb pbp 0 20f
+Cwnb pbn 0 20f
 Xpra pap pan on vbn vcn vbp vcp vdd 0 dummy_rx
 Xprb pbp pbn on vbn vcn vbp vcp vdd 0 dummy_rx
 
@@ -60,18 +60,18 @@ Cqn sin 0 5p
 Xhold sip sin hap han hbp hbn off off on on vbn vcn vbp vcp vdd 0 pre_csh
 Ehgp xhold.gp 0 xhold.ref 0 1
 Ehgn xhold.gn 0 xhold.ref 0 1
-Cwha hap 0 15f
-Cwhn han 0 15f
-Cwhb hbp 0 15f
-Cwhc hbn 0 15f
+Cwha hap 0 20f
+Cwhn han 0 20f
+Cwhb hbp 0 20f
+Cwhc hbn 0 20f
 Xhdb hbp hbn on vbn vcn vbp vcp vdd 0 dummy_rx
 Ictp 0 hap dc 0 ac 0.5
 Ictn han 0 dc 0 ac 0.5
 Xcsha hap han oap oan obp obn on on off off vbn vcn vbp vcp vdd 0 csha
-Cwoa oap 0 15f
-Cwob oan 0 15f
-Cwoc obp 0 15f
-Cwod obn 0 15f
+Cwoa oap 0 20f
+Cwob oan 0 20f
+Cwoc obp 0 20f
+Cwod obn 0 20f
 Xcra oap oan on vbn vcn vbp vcp vdd 0 dummy_rx
 Xcrb obp obn on vbn vcn vbp vcp vdd 0 dummy_rx
 

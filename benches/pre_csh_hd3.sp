@@ -44,16 +44,16 @@ Xpre inp inn pap pan pbp pbn p2 p2d p1 p1d vbn vcn vbp vcp vdd 0 pre_csh
 * copy A through 0 V sources to csha 1 (sampling on p1) and the stage 1 comparator (p2)
 Vmap pap lap 0
 Vman pan lan 0
-Cwap lap 0 15f
-Cwan lan 0 15f
+Cwap lap 0 20f
+Cwan lan 0 20f
 Xnext lap lan nap nan nbp nbn p1 p1d p2 p2d vbn vcn vbp vcp vdd 0 csha
 Xaz1 lan lap p2 vbn vcn vbp vcp vdd 0 dummy_rx
 Xna nap nan vdd vbn vcn vbp vcp vdd 0 dummy_rx
 Xnb nbp nbn vdd vbn vcn vbp vcp vdd 0 dummy_rx
 
 * copy B to the stage 1 comparator input
-Cwbp pbp 0 15f
-Cwbn pbn 0 15f
+Cwbp pbp 0 20f
+Cwbn pbn 0 20f
 Xcb pbp pbn vdd vbn vcn vbp vcp vdd 0 dummy_rx
 
 * integrate with gear, because the trapezoidal rule rings on the measured line currents

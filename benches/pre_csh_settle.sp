@@ -50,10 +50,10 @@ Vmap pap lap 0
 Vman pan lan 0
 Vmbp pbp lbp 0
 Vmbn pbn lbn 0
-Cwap lap 0 15f
-Cwan lan 0 15f
-Cwbp lbp 0 15f
-Cwbn lbn 0 15f
+Cwap lap 0 20f
+Cwan lan 0 20f
+Cwbp lbp 0 20f
+Cwbn lbn 0 20f
 Xra lap lan vdd vbn vcn vbp vcp vdd 0 dummy_rx
 Xrb lbp lbn vdd vbn vcn vbp vcp vdd 0 dummy_rx
 

@@ -44,10 +44,10 @@ Csn inn 0 5p
 
 * pre_csh under test, its loop switch opened by clk_t and clk_h both high, copies on dummy receivers
 Xpre inp inn pap pan pbp pbn on off on off vbn vcn vbp vcp vdd 0 pre_csh
-Cwpa pap 0 15f
-Cwna pan 0 15f
-Cwpb pbp 0 15f
-Cwnb pbn 0 15f
+Cwpa pap 0 20f
+Cwna pan 0 20f
+Cwpb pbp 0 20f
+Cwnb pbn 0 20f
 Xpra pap pan on vbn vcn vbp vcp vdd 0 dummy_rx
 Xprb pbp pbn on vbn vcn vbp vcp vdd 0 dummy_rx
 
@@ -57,18 +57,18 @@ Rqn sin 0 10meg
 Cqp sip 0 5p
 Cqn sin 0 5p
 Xsend sip sin sap san sbp sbn on on off off vbn vcn vbp vcp vdd 0 pre_csh
-Cwsa sap 0 15f
-Cwsn san 0 15f
-Cwsb sbp 0 15f
-Cwsc sbn 0 15f
+Cwsa sap 0 20f
+Cwsn san 0 20f
+Cwsb sbp 0 20f
+Cwsc sbn 0 20f
 Xsdb sbp sbn on vbn vcn vbp vcp vdd 0 dummy_rx
 
 * csha under test, copies on dummy receivers
 Xcsha sap san oap oan obp obn off on off off vbn vcn vbp vcp vdd 0 csha
-Cwoa oap 0 15f
-Cwob oan 0 15f
-Cwoc obp 0 15f
-Cwod obn 0 15f
+Cwoa oap 0 20f
+Cwob oan 0 20f
+Cwoc obp 0 20f
+Cwod obn 0 20f
 Xcra oap oan on vbn vcn vbp vcp vdd 0 dummy_rx
 Xcrb obp obn on vbn vcn vbp vcp vdd 0 dummy_rx
 
