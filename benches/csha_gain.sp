@@ -76,6 +76,18 @@ Vmoan oan lan 0
 Cwlap lap 0 15f
 Cwlan lan 0 15f
 Xnext lap lan nap nan nbp nbn p2 p2d p1 p1d vbn vcn vbp vcp vdd 0 csha
+
+* subtract the reference as stage 1 would, so csha 2 sees a residue inside its range
+* D is set in the gap before csha 2 samples, from the sign of the input that the csha under test holds.
+Xrefa lap lan dq dqb vrp vrpc vrn vrnc vdd 0 ref_slave
+Vdq dq 0 pwl(0 0 4738n 0 4739n {vdd} 5238n {vdd} 5239n 0 6738n 0 6739n {vdd}
++ 7238n {vdd} 7239n 0 8738n 0 8739n {vdd} 9238n {vdd} 9239n 0 9738n 0 9739n {vdd}
++ 10738n {vdd} 10739n 0 11238n 0 11239n {vdd} 12738n {vdd} 12739n 0 13238n 0
++ 13239n {vdd} 14738n {vdd} 14739n 0 15238n 0 15239n {vdd})
+Vdqb dqb 0 pwl(0 {vdd} 4738n {vdd} 4739n 0 5238n 0 5239n {vdd} 6738n {vdd} 6739n 0
++ 7238n 0 7239n {vdd} 8738n {vdd} 8739n 0 9238n 0 9239n {vdd} 9738n {vdd} 9739n 0
++ 10738n 0 10739n {vdd} 11238n {vdd} 11239n 0 12738n 0 12739n {vdd} 13238n {vdd}
++ 13239n 0 14738n 0 14739n {vdd} 15238n {vdd} 15239n 0)
 Xaz2 lan lap p1 vbn vcn vbp vcp vdd 0 dummy_rx
 Xnb1 nap nan vdd vbn vcn vbp vcp vdd 0 dummy_rx
 Xnb2 nbp nbn vdd vbn vcn vbp vcp vdd 0 dummy_rx
@@ -92,7 +104,7 @@ Xcb2 lbp lbn vdd vbn vcn vbp vcp vdd 0 dummy_rx
 
 .control
 set num_threads=1
-save i(vspre) i(vsdut) i(vmip) i(vmin) i(vmpbp) i(vmpbn) i(vmoap) i(vmoan) i(vmobp) i(vmobn)
+save v(xdut.xp) v(xdut.xn) i(vspre) i(vsdut) i(vmip) i(vmin) i(vmpbp) i(vmpbn) i(vmoap) i(vmoan) i(vmobp) i(vmobn)
 tran 1n 15.5u 0 2n
 echo "csha_gain: transient done"
 
@@ -189,6 +201,12 @@ meas tran dut_supply avg i(vsdut) from=3.5u to=15.5u
 let pre_csh_supply_ua = 1e6*pre_supply
 let csha_supply_ua = 1e6*dut_supply
 print pre_csh_supply_ua csha_supply_ua
+
+* report the input node voltage late in the last sample phase
+meas tran xp_last avg v(xdut.xp) from=15.15u to=15.22u
+meas tran xn_last avg v(xdut.xn) from=15.15u to=15.22u
+let csha_input_node_v = (xp_last + xn_last)/2
+print csha_input_node_v
 
 * copy A minus copy B of the pre_csh, averaged over every held sample
 let pre_copy_ab_offset_na = 1e9*mean(abpre)
