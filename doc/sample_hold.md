@@ -69,7 +69,7 @@ In csha_gain each input value x is applied as x, x, then -8 uA times the sign of
 
 ## Results
 
-The csha figures below are from the schematic of the cells as committed with this text, made with `signoff sim signoff/adc.toml BENCH --corner CORNER` for each bench and corner. csha_gain takes its bus from ref_master, the other benches from unit diodes. pre_csh is still the first cut in these runs. No mismatch run was made on these cells.
+The csha figures below are from the schematic of the cells as committed with this text, made with `signoff sim signoff/adc.toml BENCH --corner CORNER` for each bench and corner. csha_gain takes its bus from ref_master, the other benches from unit diodes. pre_csh is still the first cut in these runs.
 
 | figure | tt | ss, 1.7 V, -10 C | ff, 1.9 V, 70 C | limit or target |
 |---|---|---|---|---|
@@ -92,6 +92,6 @@ The csha misses its settling and power targets. The gate of each side carries fi
 
 At ss the gain is 3 to 5 % low at every input, small ones included, so a loss of loop gain or of copy headroom at 1.7 V remains and was not traced. The input node sits at 0.59 to 0.64 V, below the 0.65 V window, although the booster has the comparator's input diode density and feed; the comparator node was not simulated in the same run.
 
-The common-mode loop slews the 10 pF of input sink gates with about 3 uA, so it needs several microseconds to settle from a poor start. The operating point starts it at vsn, and the converter's power-up from 0 V was not run with these cells. The line fit is about 1 % low, and no mismatch run was made, so the residue offset and gain spread against the 31 nA and 0.1 % budgets are unknown.
+The common-mode loop slews the 10 pF of input sink gates with about 3 uA, so it needs several microseconds to settle from a poor start. The operating point starts it at vsn, and the converter's power-up from 0 V was not run with these cells. The line fit is about 1 % low at tt. A four-sample mismatch run at tt (`signoff sim records/records.toml csha_gain --corner tt --samples 4 -j 2`) was stopped after three samples, which gave residue offsets (gain_error_offset_na) of -1582, -593 and +450 nA and line fits of -0.66, -1.09 and -2.51 %. Three samples give no sigma, but the residue offset is clearly far above the 31 nA budget.
 
 ngspice has no periodic noise analysis, so front_noise is an estimate from .noise at frozen clock states. Its 1 kHz lower limit leaves out drift below that frequency.
