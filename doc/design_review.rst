@@ -117,3 +117,86 @@ A second reading of the plan found four more cases. Each was checked against the
      - fixed
      - ``ccmp_speed`` moves the strobe earlier and searches for the earliest strobe that gives the right decision for both signs, after a full-scale opposite input.
      - ``ccmp_speed`` prints ``resolve_ns`` from the rise of clk_cd to a valid d.
+
+Review of the front-end revision
+--------------------------------
+
+The first converter missed its matching, noise, settling and power budgets by wide factors, so the plan's sections on matching, the front end, reference pairs, power, noise, wire loads and run time were rewritten and read again against the specification and the whole plan. The cases below were shown by hand calculation with the kit's mismatch table of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - A 43 nA stage 1 residue offset with the comparator, reference-ratio and gain terms gives 0.21 LSB at 1 sigma at codes 63 and 64, so one of 20 mismatch samples exceeds the 0.5 LSB DNL limit with about 31 % probability at each corner.
+     - serious
+     - Total of 0.165 LSB at 1 sigma: stage 1 residue offset 31 nA, systematic gain error under 0.05 %, about twice the stage 1 unit area with the loop gain raised to keep the settling.
+     - ``make mc-front`` prints the residue offset and gain spread against these targets. The dnl row of the model.
+   * - R16
+     - A triode damper with its gate at the supply has only 0.1 V of overdrive at ss and gives -46 dBc of HD3 through the 5 pF sensor, in phase with the tracking lag, about -43 dBc in all.
+     - serious
+     - The damper gate comes from a replica bias with at least 0.3 V of overdrive at every corner, and the pin resistance changes by under 100 ohm over +-4 uA per side.
+     - Project row ``pre_csh_hd3`` at every corner and at the crossings.
+   * - R17
+     - A 0.1 uA sense node that carries the gate of a x16 device puts a pole at 8 to 9 MHz under a 12 to 16 MHz crossover, 28 degrees of margin at ff and 70 C.
+     - serious
+     - The loop gain is taken from a node biased at 1 uA or more, and the margin at ff is shown before the gate size is frozen.
+     - ``sample_loop`` at every corner and at the crossings.
+   * - R18
+     - A cascoded gm/Id 4 sink needs 0.55 to 0.65 V, so a reference sink that saturates in one receiver and not in the other loses 1 to 2 % of 4 uA, signed by the previous decision, 0.16 to 0.32 LSB at codes 31/32 and 95/96.
+     - serious
+     - Matched devices at 0.3 to 0.5 V of Vds with cascodes at gm/Id 15 or more, one receiver window of 0.65 to 1.0 V, and the two receivers of a copy A line within 50 mV.
+     - ``dc_codes`` prints the lowest and highest voltage of every line. Project row ``ccmp_dflip_shift`` switches the previous decision between auto-zero and comparison.
+   * - R19
+     - Half-size copy B units give 50 nA of copy A-B difference at 1 sigma, which with pre_csh's 148 nA at 3 sigma uses the whole auto-zero range, and a clipped comparator 1 adds its excess to the codes 63/64 term.
+     - serious
+     - Copy B uses copy A's units unless the sum fits the range with 30 % to spare. The model clips at the range.
+     - ``make mc-front`` prints the copy A-B spread. ``ccmp_offset`` runs with the sender copies mismatched.
+   * - R20
+     - Settling to 0.05 % takes 8.3 time constants, 232 ns at 28 ns, past the phase.
+     - minor
+     - Stage 1 settles to 0.1 % in 6.9 time constants, under 29 ns at the low-current end of the swing at ss. Later stages need less.
+     - Project row ``csha_gain_after_step`` at every corner.
+   * - R21
+     - About 33 pF on vrp with a 40 uS diode gives 0.8 us, so the reference takes 3.8 us to reach 1 %.
+     - minor
+     - A vrp leg of about 32 uA.
+     - ``power_up`` and ``ref_power_up`` at ss, printing the bus against time.
+   * - R22
+     - Holder and copy units of different sizes make the gain of two a ratio of unlike devices.
+     - minor
+     - The holder is one unit and copy A two identical units.
+     - ``csha_gain`` at every corner, its systematic error against 0.05 %.
+
+Repairs from the first converter
+--------------------------------
+
+Reading the first converter's benches and runs found the following faults in the benches themselves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 40 20
+
+   * - Case
+     - Repair
+     - Covered by
+   * - ``ccmp_speed`` searched the earliest strobe for each sign on its own, so a sign that the latch prefers passed at a 12.5 ns strobe with 5.75 nA metered. The sender error was calibrated with no previous input.
+     - Each sign's sender error is calibrated with its own previous input and decision switch. A strobe width is accepted only when both signs decide correctly at it, and a run whose metered input is not 62 nA within 10 % voids the figure. The previous stage's decision switches at the strobe before the comparison, in the direction whose settling tail opposes the sign under test.
+     - ``ccmp_speed`` at every corner.
+   * - No comparator bench switched the previous stage's decision between auto-zero and comparison.
+     - ``ccmp_dflip`` runs the threshold search with the decision held and switched both ways, and prints the worse shift.
+     - Project row ``ccmp_dflip_shift``.
+   * - One ``ccmp_offset`` mismatch seed at ss stalls in the operating point after a reset.
+     - Not repaired yet. Taking each operating point from a short transient (``optran``, 1 us) was tried and left the comparator stuck at tt in ``ccmp_offset_known_swapped`` (1747 nA), so it was taken out. ``ccmp_offset`` stays listed in ``signoff/pending``.
+     - ``ccmp_offset``, 40 seeds at every corner.
+   * - The planted fault ``ccmp_gm1_uncrossed`` opens the auto-zero loop, so ``az_loop`` only showed that a loop that never crosses unity fails.
+     - A second fault, ``ccmp_c3_oversized``, keeps the loop crossing unity near 80 MHz and cuts the Rm3-Gm3 margin to 36.9 to 38.3 degrees over the three corners (``signoff sim`` of ``az_loop`` on a patched copy). Leaving out the 50 fF Rm1 node capacitors was tried first and still gave 48.0 to 48.4 degrees, so it is not a planted case.
+     - ``az_loop_pm`` under both faults.
+   * - The tests shifted the latency only one period late, and no test gave a post script a missing record.
+     - One-period shifts both ways, and a missing record for each post script.
+     - ``tests/test_adcmeas.py``.

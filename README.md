@@ -57,11 +57,17 @@ Set up a fresh machine, convert the 24-step DC staircase on transistors at typic
 
     make setup convert
 
+The conversion prints the simulated time once a period while it runs, then the code of every input, and last the verdict of the dc_codes row. It exits 0 whenever the converter produced its codes, met or not. `make convert CORNER=ss_1v7_m10` runs another corner.
+
+Run the Python tests alone, in about 10 seconds, as the quick check:
+
+    make test
+
 Set up a fresh machine, run the Python tests and then `signoff run` on every configuration in `signoff/`:
 
     make setup check
 
-`make convert CORNER=ss_1v7_m10` runs another corner. The codes are printed by the bench's measurement script into `build/signoff/adc.sim.dc_codes/spec/dc_codes/CORNER/post.log`. CI runs `.ci/run`, which installs the Python packages and calls `make check`.
+CI runs `.ci/run`, which calls `make setup check`. `make setup` installs only the Python packages of `requirements.txt`. The other tools come with the design machine image and are used where they lie: `signoff`, ngspice 45 with XSPICE and its Icarus co-simulation library (`ivlng.so`), Icarus Verilog, Yosys, OpenROAD, the OpenROAD flow scripts and the sky130A PDK. `make tools` checks each of them and names the one that is missing. The Makefile is the one place where their paths are set (`PDK_ROOT`, `FLOW_HOME` and `NGSPICE_LIB`, each overridable on the command line).
 
 Longer runs that CI does not make are make targets, and their results are recorded in `doc/`:
 
