@@ -1,67 +1,70 @@
 over_range: whole converter converting inputs beyond full scale
 .include $ROOT/cells/adc7.spice
 .include $ROOT/benches/include/converter_fixture.inc
-.param ramp_start=1 ramp_end=1n clock_start=0
+* start from a 1 us supply ramp with every node at 0 V
+* The operating point of the whole converter fails to converge at some corners, and the
+* power_up row already shows that every code is right 10 samples after the ramp.
+.param ramp_start=0 ramp_end=1u clock_start=1u
 .model align_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/bit_align_cosim.vvp"]
 
-* inputs up to 1.5 FS, each followed by an in-range input, after 6 warm-up samples
-* made by scripts/staircase.py --warmup 6 --sequence over_range
+* inputs up to 1.5 FS, each followed by an in-range input, after 12 warm-up samples
+* made by scripts/staircase.py --warmup 12 --sequence over_range
 vstair stair 0
 + pwl(
 + 0.0n 12000.00n
-+ 3600.0n 12000.00n
-+ 3601.0n 4562.50n
-+ 4100.0n 4562.50n
-+ 4101.0n -12000.00n
-+ 4600.0n -12000.00n
-+ 4601.0n -4187.50n
-+ 5100.0n -4187.50n
-+ 5101.0n 10000.00n
-+ 5600.0n 10000.00n
-+ 5601.0n -7687.50n
-+ 6100.0n -7687.50n
-+ 6101.0n -10000.00n
-+ 6600.0n -10000.00n
-+ 6601.0n 7687.50n
-+ 7100.0n 7687.50n
-+ 7101.0n 12000.00n
-+ 7600.0n 12000.00n
-+ 7601.0n -12000.00n
-+ 8100.0n -12000.00n
-+ 8101.0n 62.50n
-+ 8600.0n 62.50n
-+ 8601.0n 8800.00n
-+ 9100.0n 8800.00n
-+ 9101.0n -62.50n
-+ 9600.0n -62.50n
-+ 9601.0n -8800.00n
-+ 10100.0n -8800.00n
-+ 10101.0n 812.50n
-+ 10600.0n 812.50n
-+ 10601.0n 12000.00n
-+ 11100.0n 12000.00n
-+ 11101.0n -6687.50n
-+ 11600.0n -6687.50n
-+ 11601.0n -12000.00n
-+ 12100.0n -12000.00n
-+ 12101.0n 6687.50n
-+ 12600.0n 6687.50n
-+ 12601.0n -1687.50n
-+ 13100.0n -1687.50n
-+ 13101.0n 12000.00n
-+ 13600.0n 12000.00n
-+ 13601.0n 2062.50n
-+ 14100.0n 2062.50n
-+ 14101.0n -12000.00n
-+ 14600.0n -12000.00n
-+ 14601.0n -2312.50n
++ 6600.0n 12000.00n
++ 6601.0n 4562.50n
++ 7100.0n 4562.50n
++ 7101.0n -12000.00n
++ 7600.0n -12000.00n
++ 7601.0n -4187.50n
++ 8100.0n -4187.50n
++ 8101.0n 10000.00n
++ 8600.0n 10000.00n
++ 8601.0n -7687.50n
++ 9100.0n -7687.50n
++ 9101.0n -10000.00n
++ 9600.0n -10000.00n
++ 9601.0n 7687.50n
++ 10100.0n 7687.50n
++ 10101.0n 12000.00n
++ 10600.0n 12000.00n
++ 10601.0n -12000.00n
++ 11100.0n -12000.00n
++ 11101.0n 62.50n
++ 11600.0n 62.50n
++ 11601.0n 8800.00n
++ 12100.0n 8800.00n
++ 12101.0n -62.50n
++ 12600.0n -62.50n
++ 12601.0n -8800.00n
++ 13100.0n -8800.00n
++ 13101.0n 812.50n
++ 13600.0n 812.50n
++ 13601.0n 12000.00n
++ 14100.0n 12000.00n
++ 14101.0n -6687.50n
++ 14600.0n -6687.50n
++ 14601.0n -12000.00n
++ 15100.0n -12000.00n
++ 15101.0n 6687.50n
++ 15600.0n 6687.50n
++ 15601.0n -1687.50n
++ 16100.0n -1687.50n
++ 16101.0n 12000.00n
++ 16600.0n 12000.00n
++ 16601.0n 2062.50n
++ 17100.0n 2062.50n
++ 17101.0n -12000.00n
++ 17600.0n -12000.00n
++ 17601.0n -2312.50n
 + )
 
 * logic reset
-vreset rst_n 0 pwl(0 0 300n 0 301n {vdd})
+vreset rst_n 0 pwl(0 0 1u 0 1.001u {vdd})
 
 * run to the last code and record it
-.param stop_time=17.2u
+.param stop_time=20.2u
 .csparam stop_time={stop_time}
 .csparam judge_end={stop_time - 0.2u}
 .include $ROOT/benches/include/converter_codes.inc

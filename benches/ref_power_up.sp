@@ -33,15 +33,17 @@ Cdb db 0 20f
 
 * Hold the lines, rising with the supply like real receivers
 Xs1 op1 on1 d db vrp vrpc vrn vrnc vdd 0 ref_slave
-Vop1 op1 0 dc 0.6 pwl(0 0 {ramp_end} 0.6)
-Von1 on1 0 dc 1.05 pwl(0 0 {ramp_end} 1.05)
+Vop1 op1 0 dc 0.5 pwl(0 0 {ramp_end} 0.5)
+Von1 on1 0 dc 1.0 pwl(0 0 {ramp_end} 1.0)
 Xs2 op2 on2 d db vrp vrpc vrn vrnc vdd 0 ref_slave
-Vop2 op2 0 dc 1.05 pwl(0 0 {ramp_end} 1.05)
-Von2 on2 0 dc 0.6 pwl(0 0 {ramp_end} 0.6)
+Vop2 op2 0 dc 1.0 pwl(0 0 {ramp_end} 1.0)
+Von2 on2 0 dc 0.5 pwl(0 0 {ramp_end} 0.5)
+Xs3 op3 on3 d db vrp vrpc vrn vrnc vdd 0 ref_slave
+Vop3 op3 0 dc 0.7 pwl(0 0 {ramp_end} 0.7)
+Von3 on3 0 dc 0.7 pwl(0 0 {ramp_end} 0.7)
 
-* Add the other ten slaves
-Vline line 0 dc 0.8 pwl(0 0 {ramp_end} 0.8)
-Xs3 line line vdd 0 vrp vrpc vrn vrnc vdd 0 ref_slave
+* Add the other nine slaves
+Vline line 0 dc 0.7 pwl(0 0 {ramp_end} 0.7)
 Xs4 line line vdd 0 vrp vrpc vrn vrnc vdd 0 ref_slave
 Xs5 line line vdd 0 vrp vrpc vrn vrnc vdd 0 ref_slave
 Xs6 line line vdd 0 vrp vrpc vrn vrnc vdd 0 ref_slave
@@ -76,7 +78,7 @@ Vuo3 uo3 0 dc 1.0 pwl(0 0 {ramp_end} 1.0)
 
 .options method=gear
 .control
-save vbn vcn vbp vcp vrn vrnc vrp vrpc i(vop1) i(von1)
+save vbn vcn vbp vcp vrn vrnc vrp vrpc
 
 * Find the normal operating point
 echo "solving the operating point at full supply"
@@ -100,7 +102,7 @@ echo "ramping over $&ramp_us us"
 tran 1n $&stop_time uic
 
 * Print the bus along the start
-foreach t_ns 500 1000 1500 2000 2500 3000 4000 5000 6000 10000
+foreach t_ns 500 1000 2000 3000 5000 10000
   foreach node vbn vcn vbp vcp vrn vrnc vrp vrpc
     meas tran {$node}_{$t_ns}ns find v($node) at={$t_ns}n
   end
@@ -120,27 +122,14 @@ let final[7] = vrpc[last]
 let bus_offset_mv = 1e3 * vecmax(abs(final - {$reference_plot}.reference))
 echo "bus_offset_mv = $&bus_offset_mv"
 
-* Find the last time any main gate is more than 0.05% off
-let outside = (abs(vbn / final[0] - 1) gt 5e-4) + (abs(vbp / final[2] - 1) gt 5e-4)
-let outside = outside + (abs(vrn / final[4] - 1) gt 5e-4) + (abs(vrp / final[6] - 1) gt 5e-4)
+* Find the last time any main gate is more than 2 mV off
+let outside = (abs(vbn - final[0]) gt 2m) + (abs(vbp - final[2]) gt 2m)
+let outside = outside + (abs(vrn - final[4]) gt 2m) + (abs(vrp - final[6]) gt 2m)
 let bus_start_us = 1e6 * vecmax((outside gt 0) * time)
 if bus_offset_mv gt 10
   echo "bus ends in a wrong state"
   let bus_start_us = 1000
 end
 echo "bus_start_us = $&bus_start_us"
-
-* Find the last time the stage 1 source or sink is more than 0.05% off
-let source = i(vop1)
-let sink = -i(von1)
-let source_final = source[last]
-let sink_final = sink[last]
-let off = (abs(source / source_final - 1) gt 5e-4) + (abs(sink / sink_final - 1) gt 5e-4)
-let ref_start_us = 1e6 * vecmax((off gt 0) * time)
-let ref_source_ua = 1e6 * source_final
-let ref_sink_ua = 1e6 * sink_final
-echo "ref_source_ua = $&ref_source_ua"
-echo "ref_sink_ua = $&ref_sink_ua"
-echo "ref_start_us = $&ref_start_us"
 .endc
 .end

@@ -67,14 +67,15 @@ def main():
     parser.add_argument("--tone", help="tone.dat of a run")
     parser.add_argument("--label", required=True, help="the run, printed in the titles")
     parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--skip", type=int, default=10, help="sampled periods before the first judged one")
     parser.add_argument("--out", default="doc/plots")
     arguments = parser.parse_args()
 
     os.makedirs(arguments.out, exist_ok=True)
     try:
-        transfer(arguments.dc, arguments.vdd, 6, 24, arguments.label, os.path.join(arguments.out, "dc_code_error.png"))
+        transfer(arguments.dc, arguments.vdd, arguments.skip, 24, arguments.label, os.path.join(arguments.out, "dc_code_error.png"))
         if arguments.tone:
-            spectrum(arguments.tone, arguments.vdd, 6, 32, arguments.label, os.path.join(arguments.out, "tone_spectrum.png"))
+            spectrum(arguments.tone, arguments.vdd, arguments.skip, 32, arguments.label, os.path.join(arguments.out, "tone_spectrum.png"))
     except MeasurementError as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 1

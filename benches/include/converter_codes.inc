@@ -8,14 +8,12 @@ save v(vdd) v(phi2) v(clk_logic) v(stair) v(valid) v(c0) v(c1) v(c2) v(c3) v(c4)
 + v(xadc.a7p) v(xadc.a7n) v(xadc.b7p) v(xadc.b7n)
 * restore the default trtol of 7, which ngspice lowers to 1 for the XSPICE bridges
 set xtrtol=7
-* go straight to the transient operating point, because gmin and source stepping fail on the latches
-optran 0 0 0 100n 10u 0
-tran 1n $&stop_time
+tran 1n $&stop_time uic
 rusage totalcputime
 
 * supply power over the converting part of the run
-meas tran supply_current avg i(vdd) from=3.5u to=$&judge_end
-meas tran supply_voltage avg v(vdd) from=3.5u to=$&judge_end
+meas tran supply_current avg i(vdd) from=6.5u to=$&judge_end
+meas tran supply_voltage avg v(vdd) from=6.5u to=$&judge_end
 let power_mw = -supply_current * supply_voltage * 1e3
 echo "power_mw = $&power_mw"
 
@@ -23,8 +21,8 @@ echo "power_mw = $&power_mw"
 let line_min = 10
 let line_max = -10
 foreach line a1p a1n b1p b1n a2p a2n b2p b2n a3p a3n b3p b3n a4p a4n b4p b4n a5p a5n b5p b5n a6p a6n b6p b6n a7p a7n b7p b7n
-  meas tran low_$line min v(xadc.$line) from=3.5u to=$&judge_end
-  meas tran high_$line max v(xadc.$line) from=3.5u to=$&judge_end
+  meas tran low_$line min v(xadc.$line) from=6.5u to=$&judge_end
+  meas tran high_$line max v(xadc.$line) from=6.5u to=$&judge_end
   let low = low_$line
   let high = high_$line
   echo "line $line from $&low to $&high V"
