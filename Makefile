@@ -51,7 +51,7 @@ check: tools test cosim
 # convert the DC staircase at one corner, print the codes and the row's verdict last
 CONVERT_RUN = $(BUILD)/signoff/adc.sim.dc_codes/spec/dc_codes/$(CORNER)
 convert: tools cosim
-	@echo "convert: dc_codes at $(CORNER), about 15 minutes at tt"
+	@echo "convert: dc_codes at $(CORNER), about 20 minutes at tt"
 	@signoff sim signoff/adc.toml dc_codes --corner $(CORNER) > $(BUILD)/convert.log 2>&1 & job=$$!; \
 	  shown=""; while kill -0 $$job 2>/dev/null; do \
 	    sleep 20; line=$$(grep -a "^convert:" $(CONVERT_RUN)/run.log 2>/dev/null | tail -n 1); \

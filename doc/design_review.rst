@@ -100,8 +100,8 @@ A second reading of the plan found four more cases. Each was checked against the
    * - S1
      - The 1.6x bias rule leaves about 12 uA of the 76 uA CSHA budget for the loop amplifiers. A full-scale reversal moves a matched holding gate by about 0.26 V, and two 5 pF gates need 2.6 pC, which takes 220 ns with all 12 uA.
      - still open
-     - The sample loop is regulated and drives the holding gate from a folded conveyor. The CSHA now draws 127 uA, over its budget, and still leaves 0.9 to 1.9 % of a full-scale step in the next held sample.
-     - ``csha_gain`` prints ``gain_error_step_pct``, held by the project row ``csha_gain_after_step`` (listed in ``signoff/pending``).
+     - The sample loop is regulated and drives the holding gate from a folded conveyor. The CSHA draws 127 uA, over its budget. The sample after an opposite full-scale sample is off by -0.13 to +0.19 % at tt and ss and -0.36 % at ff in the sign-off run of afd9dfc, since ``csha_gain`` subtracts the reference at the loading CSHA as stage 1 does. The 0.8 to 1.9 % read before came partly from that loading CSHA, which the bench overloaded.
+     - ``csha_gain`` prints ``gain_error_step_pct``, held by the project row ``csha_gain_after_step``, now met.
    * - S2
      - Every transistor bench but the typical tone uses DC inputs, so pre_csh distortion at 937.5 kHz and incomplete CSHA settling reach no row at the slow and fast corners.
      - fixed for the transistors; the model is not built yet
@@ -191,7 +191,7 @@ Reading the first converter's benches and runs found the following faults in the
    * - No comparator bench switched the previous stage's decision between auto-zero and comparison.
      - ``ccmp_dflip`` runs the threshold search with the decision held and switched both ways, and prints the worse shift.
      - Project row ``ccmp_dflip_shift``.
-   * - One ``ccmp_offset`` mismatch seed at ss stalls in the operating point after a reset.
+   * - One ``ccmp_offset`` mismatch seed stalls in the operating point after a reset (seed 4 at ss in the sign-off run of c755002, seed 21 at tt in that of afd9dfc).
      - Not repaired yet. Taking each operating point from a short transient (``optran``, 1 us) was tried and left the comparator stuck at tt in ``ccmp_offset_known_swapped`` (1747 nA), so it was taken out. ``ccmp_offset`` stays listed in ``signoff/pending``.
      - ``ccmp_offset``, 40 seeds at every corner.
    * - The planted fault ``ccmp_gm1_uncrossed`` opens the auto-zero loop, so ``az_loop`` only showed that a loop that never crosses unity fails.

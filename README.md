@@ -19,18 +19,18 @@ This IP digitizes a differential sensor current of ±8 µA full scale (1 LSB = 1
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), with junction areas and estimated wire loads. The figures come from `signoff run signoff/adc.toml` of commit c755002 on 2026-12-20, in a clean clone with an empty HOME, unless the row says otherwise. That run also lost two ccmp_offset seeds at ss and az_loop at ff to operating points that did not converge. Those benches now shunt every node with 1 Tohm, and their figures come from `signoff sim signoff/adc.toml ccmp_offset ccmp_offset_known ccmp_offset_known_swapped az_loop` of commit 775a100, which added the shunt. With the shunt, one other seed at ss (seed 4) stalls, so the ccmp_offset row gives 119 of its 120 values and stays open.
+Every figure below is from the schematic (no block is drawn yet), with junction areas and estimated wire loads. The figures come from `signoff run signoff/adc.toml` of commit afd9dfc on 2026-12-21, in a clean clone with an empty HOME. The converter still uses the first-cut pre_csh, csha and reference cells. Rebuilds of all three to the revised front-end rules were simulated and are not in the converter yet, because each broke a row that the first cut meets or missed by more (`doc/failures/pre_csh-rebuild-start-up.md`, `doc/failures/csha-rebuild-matched-units.md`, `doc/failures/ref-rebuild-comparator-speed.md`).
 
 | row | limit | tt | ss, 1.7 V, -10 C | ff, 1.9 V, 70 C | status |
 |---|---|---|---|---|---|
-| dc_codes: worst code error of 24 DC inputs | at most 1 LSB | 4 | 3 | 6 | not met |
-| tone_tt: SNDR, 937.5 kHz full-scale tone, 32 samples | at least 40 dB | 32.65 | | | not met |
+| dc_codes: worst code error of 24 DC inputs | at most 1 LSB | 2 | 2 | 5 | not met |
+| tone_tt: SNDR, 937.5 kHz full-scale tone, 32 samples | at least 40 dB | 33.36 | | | not met |
 | power, from the dc_codes transient | at most 1.6 mW | 1.95 | | | not met |
-| power_up: samples until every code is within 1 LSB | at most 10 | 8 | 9 | 9 | met |
-| csha_gain_error | within 0.6 % | -0.43 | +0.81 | -0.41 | not met at ss |
-| front_noise, .noise estimate | at most 30 nA rms | 97.8 | 84.5 | 102.8 | not met |
-| ccmp_offset, 40 seeds, 3 sigma | within 31 nA | -15.9 to +16.6 | -18.0 to +18.8 | -13.5 to +14.5 | not met: seed 4 at ss stalls |
-| ccmp_speed, 62 nA after a 2 FS opposite input | at most 200 ns | 13.7 | 18.0 | 15.5 | met |
+| power_up: samples until every code is within 1 LSB | at most 10 | 8 | 7 | 9 | met |
+| csha_gain_error | within 0.6 % | +0.21 | +0.56 | +0.62 | not met at ff |
+| front_noise, .noise estimate | at most 30 nA rms | 97.8 | 84.6 | 102.8 | not met |
+| ccmp_offset, 40 seeds, 3 sigma | within 31 nA | -14.0 to +11.5 | -15.2 to +12.8 | -11.3 to +9.6 | not met: seed 21 at tt stalls |
+| ccmp_speed, 62 nA after a 2 FS opposite input | at most 200 ns | 26.2 | 31.8 | 24.0 | met |
 | az_loop_pm, worse of the two loops | at least 45 deg | 53.8 | 53.1 | 54.8 | met |
 | cm_loop_pm | at least 45 deg | 64.7 | 56.5 | 66.2 | met |
 | sample_loop_pm | at least 45 deg | 70.9 | 61.6 | 73.2 | met |
@@ -38,12 +38,13 @@ Every figure below is from the schematic (no block is drawn yet), with junction 
 | logic_bench and logic_reset: failures, unknown outputs | 0 | 0, 0 | | | met |
 | logic_setup_slack and logic_hold_slack, slow and fast corners, 5 % derate | at least 0 ns | 194.2, 0.23 | | | met |
 | logic_route: violations after detailed routing | 0 | 0 | | | met |
-| pre_csh_hd3 (project row) | at most -55 dBc | -35.1 | -37.0 | -31.5 | not met |
-| csha_gain_after_step (project row) | within 0.6 % | -0.94 | -1.90 | -0.84 | not met |
-| ccmp_offset_known, 40 nA added (project row) | 38 to 42 nA | 39.50 | 41.01 | 41.01 | met |
-| ccmp_offset_known_swapped (project row) | -42 to -38 nA | -41.40 | -41.36 | -41.39 | met |
+| pre_csh_hd3 (project row) | at most -55 dBc | -35.2 | -37.0 | -31.6 | not met |
+| csha_gain_after_step (project row) | within 0.6 % | -0.13 | +0.19 | -0.36 | met |
+| ccmp_offset_known, 40 nA added (project row) | 38 to 42 nA | 41.01 | 40.27 | 40.36 | met |
+| ccmp_offset_known_swapped (project row) | -42 to -38 nA | -41.38 | -40.62 | -41.39 | met |
+| ccmp_dflip_shift: threshold shift when the previous decision switches (project row) | within 20 nA | -2.27 | -1.53 | -2.26 | met |
 
-The whole sign-off run of c755002 took 47 minutes of wall time on 8 cores, after its two stalled ccmp_offset runs were stopped, which is over the 30 minutes that CI aims at. One dc_codes run at tt took 24 CPU minutes in `signoff sim`, the tone run 30 and each power_up run about 20, and these seven whole-converter runs set the wall time. `doc/datasheet.md` shows the code errors and the tone's spectrum at tt, and `doc/monte-carlo-front.md` the front end's spread over mismatch.
+The whole sign-off run of afd9dfc took 50 minutes of wall time on 8 cores and 375 CPU minutes, which is over the 30 minutes and 150 CPU minutes that CI aims at. The seven whole-converter runs take 134 CPU minutes of it and ccmp_offset's 120 runs 167. Each dc_codes run took about 21 CPU minutes (40 periods, about 31 s a period with eight runs sharing the machine), the tone run 26 and each power_up run 15. They start from the supply ramp with every node at 0 V, because the operating point of the whole converter does not converge at every corner, so each carries 12 periods of warm-up. A ccmp_offset run took 84 s on average. All three planted faults were caught. `doc/datasheet.md` shows the code errors and the tone's spectrum at tt, and `doc/monte-carlo-front.md` the front end's spread over mismatch.
 
 The rows that are not met, and the parts of the specification that are not built yet, are listed in `signoff/pending` with their reasons. The design failures met on the way are described in `doc/failures/`, and the reviews of the plan in `doc/design_review.rst`.
 
@@ -57,13 +58,13 @@ Set up a fresh machine, convert the 24-step DC staircase on transistors at typic
 
     make setup convert
 
-The conversion prints the simulated time once a period while it runs, then the code of every input, and last the verdict of the dc_codes row. It exits 0 whenever the converter produced its codes, met or not. `make convert CORNER=ss_1v7_m10` runs another corner.
+The conversion takes about 20 minutes at tt on one core. It prints the simulated time once a period while it runs, then the code of every input, and last the verdict of the dc_codes row. It exits 0 whenever the converter produced its codes, met or not. `make convert CORNER=ss_1v7_m10` runs another corner.
 
 Run the Python tests alone, in about 10 seconds, as the quick check:
 
     make test
 
-Set up a fresh machine, run the Python tests and then `signoff run` on every configuration in `signoff/`:
+Set up a fresh machine, run the Python tests and then `signoff run` on every configuration in `signoff/`, in about 50 minutes on 8 cores:
 
     make setup check
 

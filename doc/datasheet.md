@@ -35,13 +35,14 @@ The table of results, with the run that made every figure, is in the README, and
 
 ![Spectrum of a 937.5 kHz tone at typical](plots/tone_spectrum.png)
 
-Both plots were made by `scripts/plot_datasheet.py` from the tt runs of dc_codes and tone in the `signoff run` of commit c755002. The third harmonic of the tone folds to 812.5 kHz, where it stands 33 dB below the tone.
+Both plots were made by `scripts/plot_datasheet.py` from the tt runs of dc_codes and tone in the `signoff run` of commit afd9dfc. The third harmonic of the tone folds to 812.5 kHz, where it stands about 34 dB below the tone.
 
 ## Known limitations
 
-- The pre-sample/hold distorts at 937.5 kHz (HD3 near -35 dBc), which limits the SNDR of a near-Nyquist tone to about 32 dB.
-- Codes at the ends of the range are off by 2 to 4 LSB, where every stage carries a near full-scale residue.
-- The stage 1 residue offset has a spread of 1.3 µA (1 sigma) over mismatch, far above the 25 nA that the DNL needs.
+- The pre-sample/hold distorts at 937.5 kHz (HD3 of -32 to -37 dBc), which limits the SNDR of a near-Nyquist tone to about 33 dB.
+- Codes are off by up to 2 LSB at tt and ss and up to 5 LSB at ff.
+- The stage 1 residue offset has a spread of 1.3 uA (1 sigma) over mismatch, far above the 31 nA that the DNL needs.
 - Power at typical is 1.95 mW, over the 1.6 mW limit.
-- The comparator offset, its speed and every feedback loop meet their rows. The tables are in the README.
-- The front-end noise estimate is about 90 nA rms, three times its limit.
+- The comparator's speed, every feedback loop and the power-up count meet their rows. The comparator offset is within its limit on the 119 of its 120 runs that finish, and one mismatch seed stalls. The tables are in the README.
+- The front-end noise estimate is 85 to 103 nA rms, about three times its limit.
+- After the supply ramp the converter needs 7 to 9 samples before every code is right.

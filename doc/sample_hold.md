@@ -48,7 +48,7 @@ Run a bench from the project root, for example `signoff sim CONFIG csha_gain --c
 |---|---|---|
 | sample_loop | breaks each sample loop at its open sampling switch with a 0 V source and combines a voltage and a current injection (Middlebrook's general result) | pre_csh_pm_deg, csha_pm_deg, phase_margin_deg, gain margins |
 | cm_loop | the same break with a common-mode test signal, which every common-mode path crosses | pre_cm_pm_deg, csha_cm_pm_deg, phase_margin_deg |
-| csha_gain | pre_csh sender, csha under test at the real phases, loaded by a csha and comparator dummies, 24 dc samples | gain_error_pct, gain_error_offset_na, gain_error_step_pct, supply currents, pre_copy_ab_offset_na |
+| csha_gain | pre_csh sender, csha under test at the real phases, loaded by a csha and comparator dummies, 24 dc samples. A reference pair steered by the sign of each held sample subtracts FS at the loading csha's input, as stage 1 does | gain_error_pct, gain_error_offset_na, gain_error_step_pct, supply currents, pre_copy_ab_offset_na, csha_input_node_v |
 | front_noise | two .noise runs, pre_csh tracking and csha 1 sampling with the pre_csh holding | pre_noise_na, csha_noise_na, input_noise_na |
 | pre_csh_hd3 | 937.5 kHz full-scale tone, 32 held samples, DFT | hd2_dbc, hd3_dbc |
 
@@ -75,5 +75,11 @@ With five mismatch samples at tt (bench-made bias bus, same cells) the csha resi
 ## Known limits
 
 The cells are a first cut and miss several targets. The gain error row fails at ss, where samples scatter by about 60 nA with the ref_master bus although the line fit is within 0.2%. With the bench-made bus the same bench gave 0.31, 0.28 and 0.44% at tt, ss and ff, so the settling depends on how the bus recovers from the switching kicks of the cells. The noise estimate is about three times the 30 nA row. Most of it comes from the small fold and level-shift devices and from the booster voltage noise, which the 5 pF sensor turns into input current above 1 MHz. The residue offset with mismatch is far above the 25 nA budget, because every bias current on the input node (sink, actuator, clamp and the conveyor current set by the fold balance) enters the held current on one side only. pre_csh tracking is too slow for the 937.5 kHz tone, and the lag depends on the holder gm, which limits HD3. Both cells draw well over their power budget, mainly in the loop (conveyor, level shift, fold and loop output bias) and the replica unit. A held value still carries 20 to 60 nA of the previous sample after an opposite full-scale step.
+
+## Rebuild attempts
+
+Both cells were rebuilt once to the front-end rules of matched units at gm/Id 5 or below, and neither rebuild is in the converter yet. The rebuilt pre_csh (commit 3689778) met its loop margins, held copy A within 0.09 to 0.20 % and raised HD3 to -46 to -51 dBc, but it left the power-up row at 17 to 19 samples and more. The rebuilt csha (commit 5d4a313) settled too slowly and missed its gain by 1 to 5 %. `doc/failures/pre_csh-rebuild-start-up.md` and `doc/failures/csha-rebuild-matched-units.md` give their figures and causes.
+
+Every bench line now carries 20 fF of wire load, the value in adc7. The figures in the results table above were made with 15 fF.
 
 ngspice has no periodic noise analysis, so front_noise is an estimate from .noise at frozen clock states. Its 1 kHz lower limit leaves out drift below that frequency.
