@@ -107,6 +107,6 @@ The code of a sample appears on the fifth rising edge of clk_logic after the sam
 
 ## Benches
 
-Each bench is a plain ngspice deck in `benches/`, listed in `signoff/adc.toml`. The whole-converter benches drive the clocks through 100 Ω with 1 ns edges, the master current through 10 MΩ in parallel, and the sensor as one current source per side with 10 MΩ and 5 pF. bit_align runs inside ngspice through d_cosim with Icarus (`rtl/bit_align_cosim.sv` maps one input vector and one output vector). The measurement scripts in `scripts/` pair samples and codes with the stated latency and compute the code errors, the SNDR and the settling count, and `tests/` holds their tests.
+Each bench is a plain ngspice deck in `benches/`, listed in `signoff/adc.toml`. The whole-converter benches drive the clocks through 100 Ω with 1 ns edges, the master current through 10 MΩ in parallel, and the sensor as one current source per side with 10 MΩ and 5 pF. bit_align runs inside ngspice through d_cosim with Icarus (`rtl/bit_align_cosim.sv` maps one input vector and one output vector). The measurement scripts in `scripts/` pair samples and codes with the stated latency and compute the code errors, the SNDR and the settling count, and `tests/` holds their tests. The whole-converter decks share their fixture, staircase and record in `benches/include/`, start from a 1 us supply ramp with every node at 0 V, and judge codes from the 11th sample after the ramp. The comparator benches share one sender, reference and receiver fixture there too, and the three offset decks differ only in the current they add and whether they switch the previous stage's decision.
 
 Note that ngspice has no periodic noise analysis and its devices are silent in transient, so the front-end noise is an estimate from two .noise runs.

@@ -56,7 +56,7 @@ In csha_gain each input value x is applied as x, x, then -8 uA times the sign of
 
 ## Results
 
-Schematic, bias bus as stated above, csha_gain and pre_csh_hd3 on ref_master. The figures were made with `signoff sim` of each bench at each corner on the cells as committed in c4c34c2, before the ref_master start-up was reworked. The README gives the figures of the later whole sign-off run, which moved the csha gain error at tt to -0.43 %.
+Schematic, bias bus as stated above, csha_gain and pre_csh_hd3 on ref_master. The figures were made with `signoff sim` of each bench at each corner on the cells as committed in c4c34c2, before the ref_master start-up was reworked. The README gives the figures of the latest whole sign-off run.
 
 | figure | tt | ss, 1.7 V, -10 C | ff, 1.9 V, 70 C | limit or target |
 |---|---|---|---|---|
