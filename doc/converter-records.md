@@ -15,7 +15,7 @@ The errors grow with the input magnitude and keep its sign (for example -7, +7, 
 
 ## Inputs beyond full scale
 
-`make over-range` alternates inputs of up to ±1.5 FS (±12 µA) with in-range inputs, often of the other sign. Every input beyond full scale gave its end code (0 or 127), and the worst error of an in-range input was 2 LSB, the same as the worst error of the DC staircase at tt in the sign-off run of afd9dfc. The errors of 2 LSB follow inputs of +12 µA (at +4.56 µA) and of -12 µA (at -0.06 µA), and one follows an in-range input (at +7.69 µA).
+`make over-range` alternates inputs of up to ±1.5 FS (±12 µA) with in-range inputs, often of the other sign. Every input beyond full scale gave its end code (0 or 127), and the worst error of an in-range input was 2 LSB, the same as the worst error of the DC staircase at tt in the sign-off run of afd9dfc. The errors of 2 LSB are at +4.56 µA after +12 µA, at +7.69 µA after -10 µA, at -0.06 µA after +8.8 µA and at -2.31 µA after -12 µA.
 
 ## Not run yet
 
