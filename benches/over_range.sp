@@ -7,7 +7,7 @@ over_range: whole converter converting inputs beyond full scale
 .param ramp_start=0 ramp_end=1u clock_start=1u
 .model align_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/bit_align_cosim.vvp"]
 
-* inputs up to 1.5 FS, each followed by an in-range input, after 12 warm-up samples
+* inputs up to 1.5 FS between in-range inputs, after 12 warm-up samples
 * made by scripts/staircase.py --warmup 12 --sequence over_range
 vstair stair 0
 + pwl(

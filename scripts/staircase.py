@@ -23,7 +23,7 @@ STAIRCASE = [
     ("code", 108), ("code", 0), ("code", 80), ("code", 127),
 ]
 
-# inputs up to 1.5 FS, each followed by an in-range input, often of the other sign
+# inputs up to 1.5 FS between in-range inputs, often of the other sign
 OVER_RANGE = [
     ("current", 1.5 * FULL_SCALE), ("code", 100), ("current", -1.5 * FULL_SCALE), ("code", 30),
     ("current", 1.25 * FULL_SCALE), ("code", 2), ("current", -1.25 * FULL_SCALE), ("code", 125),

@@ -46,6 +46,8 @@ Every figure below is from the schematic (no block is drawn yet), with junction 
 
 The whole sign-off run of afd9dfc took 50 minutes of wall time on 8 cores and 375 CPU minutes, which is over the 30 minutes and 150 CPU minutes that CI aims at. The seven whole-converter runs take 134 CPU minutes of it and ccmp_offset's 120 runs 167. Each dc_codes run took about 21 CPU minutes (40 periods, about 31 s a period with eight runs sharing the machine), the tone run 26 and each power_up run 15. They start from the supply ramp with every node at 0 V, because the operating point of the whole converter does not converge at every corner, so each carries 12 periods of warm-up. A ccmp_offset run took 84 s on average. All three planted faults were caught. `doc/datasheet.md` shows the code errors and the tone's spectrum at tt, and `doc/monte-carlo-front.md` the front end's spread over mismatch.
 
+Against the plan's budgets, the same run gives 1.95 mW of power against 1.33 mW (pre_csh 112 uA against 70, each CSHA 127 uA against 77, from csha_gain at tt) and 85 to 103 nA of front noise against the 16 nA target. The stage 1 residue offset and the CSHA 1 gain spread were last measured by `make mc-front` on commit 9c4ef80 (`doc/monte-carlo-front.md`) and have not been run again.
+
 The rows that are not met, and the parts of the specification that are not built yet, are listed in `signoff/pending` with their reasons. The design failures met on the way are described in `doc/failures/`, and the reviews of the plan in `doc/design_review.rst`.
 
 ## Tools
