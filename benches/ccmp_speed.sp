@@ -36,7 +36,10 @@ let decision_cmp[0] = 0
 let decision_az[1] = 0
 let decision_cmp[1] = 1
 
-* measure the sender's error with the same previous input and switch
+* run the sender at zero input with the same previous input and switch
+* Each run is kept, so that the sender's error can be read over any comparison
+* window later. Up to the strobe a test run differs from it only by its input.
+let window_start = 0
 let side = 0
 while side < 2
   let value = previous[side]
@@ -48,21 +51,24 @@ while side < 2
   alterparam d_test = $&value
   reset
   tran 0.5n 1u
-  meas tran current_p avg i(vmeter_ap) from=900n to=970n
-  meas tran current_n avg i(vmeter_an) from=900n to=970n
-  set error_text = "$&current_p - $&current_n"
+  meas tran clock_time when v(clk_cd)=$&half rise=1 from=700n
+  set clock_text = "$&clock_time"
+  if side = 0
+    set zero_run_0 = $curplot
+  else
+    set zero_run_1 = $curplot
+  end
   setplot const
-  destroy all
-  let sender_error[side] = $error_text
-  let value = sender_error[side]
-  echo "side $&side sender error $&value A"
+  let window_start = $clock_text
   let side = side + 1
 end
+echo "comparison window opens at $&window_start s"
 
 * search the earliest strobe at which both signs decide correctly
 * Moving the fall of phi1 moves the strobe and the end of the compare window together.
 * A run whose metered input is not 62 nA within 10 % voids the figure.
-let short = 10n
+* The strobe is never tried before the window has opened for 2 ns.
+let short = window_start - 749.5n + 2n
 let long = 224n
 let long_time = 0
 let long_seen = 0
@@ -81,6 +87,20 @@ repeat 9
     let sign = 1 - 2 * side
     let value = previous[side]
     alterparam sig_prev = $&value
+
+    * cancel the sender's error over this comparison window
+    let window_end = 749.5n + width
+    if side = 0
+      setplot $zero_run_0
+    else
+      setplot $zero_run_1
+    end
+    meas tran current_p avg i(vmeter_ap) from=$&window_start to=$&window_end
+    meas tran current_n avg i(vmeter_an) from=$&window_start to=$&window_end
+    set error_text = "$&current_p - $&current_n"
+    setplot const
+    let sender_error[side] = $error_text
+
     let value = sign * target - sender_error[side]
     alterparam sig_test = $&value
     let value = decision_az[side]
@@ -89,11 +109,16 @@ repeat 9
     alterparam d_test = $&value
     reset
     tran 0.5n 1u
+    set test_run = $curplot
     meas tran decision find v(d) at=995n
     meas tran decision_before find v(d) at=745n
-    meas tran current_p avg i(vmeter_ap) from=900n to=970n
-    meas tran current_n avg i(vmeter_an) from=900n to=970n
     meas tran clock_time when v(clk_cd)=$&half rise=1 from=700n
+
+    * meter the input over the same window
+    * After the strobe copy A moves to the comparator's auto-zero input, so a window
+    * after it would read another current.
+    meas tran current_p avg i(vmeter_ap) from=$&window_start to=$&window_end
+    meas tran current_n avg i(vmeter_an) from=$&window_start to=$&window_end
     let output_time = clock_time
     let toggled = 0
     if sign > 0 & decision > half & decision_before < half & decision_before > -0.5
@@ -110,7 +135,7 @@ repeat 9
     set current_text = "$&current_p - $&current_n"
     set time_text = "$&output_time - $&clock_time"
     setplot const
-    destroy all
+    destroy $test_run
     let decided = $decision_text
     let input_current = $current_text
     let delay = $time_text
@@ -128,7 +153,8 @@ repeat 9
     if delay > worst_delay
       let worst_delay = delay
     end
-    echo "sign $&sign width $&width input $&input_current d $&decided delay $&delay"
+    let value = sender_error[side]
+    echo "sign $&sign width $&width sender error $&value input $&input_current d $&decided delay $&delay"
     let side = side + 1
   end
   if step = 0 & both = 0
