@@ -4,13 +4,34 @@
 * Without it the operating point after a reset fails to converge for some mismatch
 * seeds at ss and the run stalls; 1 pA per volt moves the offset by about 0.01 nA.
 .option rshunt=1e12
-.param sig_prev=1u sig_test=0 strobe_width=224n d_prev=1 d_test=1
+.param sig_prev=0 sig_test=0 strobe_width=224n d_prev=1 d_test=1
 .csparam known_offset={known_offset}
 .csparam d_flip={d_flip}
 .csparam vdd_level={vdd}
 
 * pull the known offset current from line ap after its meter
 Iknown line_ap vss {known_offset}
+
+* add the previous and the test input to the held currents
+* The search alters these gains between runs, which needs no reset of the circuit.
+Vprevious_shape previous_shape vss PWL(0 1 505n 1 515n 0)
+Vtest_shape test_shape vss PWL(0 0 505n 0 515n 1)
+Gprevious_p gate_p vss previous_shape vss 0
+Gprevious_n vss gate_n previous_shape vss 0
+Gtest_p gate_p vss test_shape vss 0
+Gtest_n vss gate_n test_shape vss 0
+
+* start every operating point from the bias bus of the first one
+* Without it gmin and source stepping take about 5000 iterations on the start-up
+* detector of ref_master, and at previous inputs of 1 uA source stepping can fail
+* and leave the transient operating point stalled. The typical values below serve
+* only the first operating point, at zero input, whose own bus then replaces them.
+* KLU ignores nodesets here, so the bench keeps the default solver.
+.param start_vbn=0.69 start_vcn=1.0 start_vbp=0.65 start_vcp=0.34 start_vrn=0.65
++ start_vrnc=0.99 start_vrp=0.59 start_vrpc=0.39
+.nodeset v(vbn)={start_vbn} v(vcn)={start_vcn} v(vbp)={start_vbp} v(vcp)={start_vcp}
++ v(vrn)={start_vrn} v(vrnc)={start_vrnc} v(vrp)={start_vrp} v(vrpc)={start_vrpc}
++ v(imaster)={start_vrn} v(master_src)={start_vrn}
 
 .control
 save v(d) i(vmeter_ap) i(vmeter_an)
@@ -26,17 +47,22 @@ let valid = 1
 
 * measure the sender's own differential error at zero input
 * Read it in the first 100 ns of auto-zero, because the lines carry only DC here.
-alterparam sig_prev = 0
-alterparam sig_test = 0
-reset
+save v(vbn) v(vcn) v(vbp) v(vcp) v(vrn) v(vrnc) v(vrp) v(vrpc)
 tran 2n 100n
 meas tran current_p avg i(vmeter_ap) from=50n to=100n
 meas tran current_n avg i(vmeter_an) from=50n to=100n
 set error_text = "$&current_p - $&current_n"
+
+* keep its bias bus for the later operating points
+foreach bus vbn vcn vbp vcp vrn vrnc vrp vrpc
+  let level = v($bus)[0]
+  alterparam start_$bus = $&level
+end
 setplot const
 destroy all
 let sender_error = $error_text
 echo "sender error at zero input: $&sender_error A"
+reset
 
 * list the previous stage's decision in auto-zero and in comparison
 * The first case holds it at one. With d_flip set, two more cases switch it in
@@ -52,8 +78,11 @@ foreach case $cases
   let code = $case
   let decision_az = floor(code / 10)
   let decision_cmp = code - 10 * decision_az
-  alterparam d_prev = $&decision_az
-  alterparam d_test = $&decision_cmp
+  if case_index > 0
+    alterparam d_prev = $&decision_az
+    alterparam d_test = $&decision_cmp
+    reset
+  end
 
   * search from a previous input above, then below
   * Each side steps out from its first guess, doubling the step until d flips, and
@@ -76,9 +105,13 @@ foreach case $cases
     let step = 0
     let searching = 1
     while searching > 0
-      alterparam sig_prev = $previous
-      alterparam sig_test = $&middle
-      reset
+      * run from the operating point at the previous input
+      let level = $previous / 2
+      alter gprevious_p gain = $&level
+      alter gprevious_n gain = $&level
+      let level = middle / 2
+      alter gtest_p gain = $&level
+      alter gtest_n gain = $&level
       tran 2n 1u
       meas tran decision find v(d) at=995n
       meas tran current_p avg i(vmeter_ap) from=900n to=970n
