@@ -1,11 +1,6 @@
 over_range: whole converter converting inputs beyond full scale
 .include $ROOT/cells/adc7.spice
 .include $ROOT/benches/include/converter_fixture.inc
-* start from a 1 us supply ramp with every node at 0 V
-* The operating point of the whole converter fails to converge at some corners, and the
-* power_up row already shows that every code is right 10 samples after the ramp.
-.param ramp_start=0 ramp_end=1u clock_start=1u
-.model align_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/bit_align_cosim.vvp"]
 
 * inputs up to 1.5 FS between in-range inputs, after 12 warm-up samples
 * made by scripts/staircase.py --warmup 12 --sequence over_range
@@ -59,9 +54,6 @@ vstair stair 0
 + 17600.0n -12000.00n
 + 17601.0n -2312.50n
 + )
-
-* logic reset
-vreset rst_n 0 pwl(0 0 1u 0 1.001u {vdd})
 
 * run to the last code and record it
 .param stop_time=20.2u

@@ -3,6 +3,11 @@
 * solve with KLU, about twice as fast as the default sparse solver here
 .option klu
 
+* start from a 1 us supply ramp with every node at 0 V
+* The operating point of the whole converter fails to converge at some corners, and the
+* power_up row already shows that every code is right 10 samples after the ramp.
+.param ramp_start=0 ramp_end=1u clock_start=1u
+
 * supply, master and clocks start at ramp_start times their final value and
 * reach it at ramp_end; the clocks start at clock_start
 vdd vdd 0 pwl(0 {ramp_start * vdd} {ramp_end} {vdd})
@@ -35,3 +40,7 @@ alogic [lclk lrst ld1 ld2 ld3 ld4 ld5 ld6 ld7] [lvalid lc6 lc5 lc4 lc3 lc2 lc1 l
 acode [lvalid lc6 lc5 lc4 lc3 lc2 lc1 lc0] [valid c6 c5 c4 c3 c2 c1 c0] from_logic
 .model to_logic adc_bridge in_low=0.85 in_high=0.85
 .model from_logic dac_bridge out_low=0 out_high=1.8
+.model align_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/bit_align_cosim.vvp"]
+
+* hold the logic in reset until the ramp ends
+vreset rst_n 0 pwl(0 0 1u 0 1.001u {vdd})
