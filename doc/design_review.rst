@@ -186,7 +186,7 @@ Reading the first converter's benches and runs found the following faults in the
      - Repair
      - Covered by
    * - ``ccmp_speed`` searched the earliest strobe for each sign on its own, so a sign that the latch prefers passed at a 12.5 ns strobe with 5.75 nA metered. The sender error was calibrated with no previous input.
-     - Each sign's sender error is calibrated with its own previous input and decision switch. A strobe width is accepted only when both signs decide correctly at it, and a run whose metered input is not 62 nA within 10 % voids the figure. The previous stage's decision switches at the strobe before the comparison, in the direction whose settling tail opposes the sign under test.
+     - Each sign's sender error is calibrated with its own previous input and decision switch, and read over the same comparison window as the test run, from the rise of clk_cd to the strobe. Only the comparison under test is cut at the strobe, so the runs match up to it. A strobe width is accepted only when both signs decide correctly at it, and a run whose input metered over that window is not 62 nA within 10 % voids the figure. The previous stage's decision switches at the strobe before the comparison.
      - ``ccmp_speed`` at every corner.
    * - No comparator bench switched the previous stage's decision between auto-zero and comparison.
      - ``ccmp_dflip`` runs the threshold search with the decision held and switched both ways, and prints the worse shift.
