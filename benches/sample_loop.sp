@@ -42,8 +42,8 @@ Rsn inn 0 10meg
 Csp inp 0 5p
 Csn inn 0 5p
 
-* pre_csh under test, copies on dummy receivers
-Xpre inp inn pap pan pbp pbn off on off off vbn vcn vbp vcp vdd 0 pre_csh
+* pre_csh under test, its loop switch opened by clk_t and clk_h both high, copies on dummy receivers
+Xpre inp inn pap pan pbp pbn on off on off vbn vcn vbp vcp vdd 0 pre_csh
 Cwpa pap 0 20f
 Cwna pan 0 20f
 Cwpb pbp 0 20f
@@ -73,10 +73,10 @@ Xcra oap oan on vbn vcn vbp vcp vdd 0 dummy_rx
 Xcrb obp obn on vbn vcn vbp vcp vdd 0 dummy_rx
 
 * bridge the open switches, the p side positive and the n side reversed for a differential test
-Vtpp xpre.gp xpre.ap dc 0 ac 1
-Vtpn xpre.an xpre.gn dc 0 ac 1
-Itpp 0 xpre.gp dc 0 ac 0
-Itpn xpre.gn 0 dc 0 ac 0
+Vtpp xpre.gtp xpre.ap dc 0 ac 1
+Vtpn xpre.an xpre.gtn dc 0 ac 1
+Itpp 0 xpre.gtp dc 0 ac 0
+Itpn xpre.gtn 0 dc 0 ac 0
 Vtcp xcsha.gp xcsha.ap dc 0 ac 1
 Vtcn xcsha.an xcsha.gn dc 0 ac 1
 Itcp 0 xcsha.gp dc 0 ac 0
@@ -101,7 +101,7 @@ ac dec 40 1k 1g
 echo "sample_loop: ac sweeps done"
 
 * combine the voltage and current injections
-let tvpre = -ac1.v(xpre.ap)/ac1.v(xpre.gp)
+let tvpre = -ac1.v(xpre.ap)/ac1.v(xpre.gtp)
 let tipre = ac2.vtpp#branch/(1 - ac2.vtpp#branch)
 let tpre = (tvpre*tipre - 1)/(tvpre + tipre + 2)
 let tvcsha = -ac1.v(xcsha.ap)/ac1.v(xcsha.gp)

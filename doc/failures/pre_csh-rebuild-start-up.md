@@ -1,7 +1,20 @@
-# pre_csh: rebuild with a continuously tracking holder starts too slowly
+# pre_csh: rebuild with a continuously tracking holder started too slowly
 
-A pre_csh rebuilt to the front-end rules was simulated and not adopted. Its holder stays on the regulated input in both phases and tracks all the time, and the two copy gates are sampled from the holder gate at the fall of clk_t. The three units are separate 128 um2 pfets at gm/Id 5.6, the input sinks are 400 um2 with the common mode on their gate, and a triode damper of about 2 kohm with a replica-biased gate sits between each pin and its regulated node. On its own it met both loop margins (sample loop 52 to 57 degrees, common mode 49 to 54 degrees), held copy A within 0.09 % (tt), 0.20 % (ss) and 0.11 % (ff) of the input, and reached HD3 of -48, -51 and -46 dBc and 28 to 31 nA of track noise, against -31 to -37 dBc and about 98 nA in all for the first cut (`signoff sim` of sample_loop, cm_loop, pre_csh_hd3, front_noise and its own pre_csh_settle bench on commit 3689778).
+The pre_csh rebuilt to the front-end rules (commit 3689778) met its block benches but failed the power-up row in the whole converter. The sign-off run of commit 7c84e9e (with the rebuilt reference cells) gave codes 26 to 33 LSB low for about 15 samples after the supply ramp, and settle_samples of 19 at tt, 17 at ff and no settling within the run at ss, against the limit of 10. The same run also lost dc_codes at ff, where the transient operating point stopped with a time step too small at the sensor node.
 
-In the whole converter it failed the power-up row. The sign-off run of commit 7c84e9e (with the rebuilt reference cells) gave codes 26 to 33 LSB low for about 15 samples after the supply ramp, and settle_samples of 19 at tt, 17 at ff and no settling within the run at ss, against the limit of 10 and 8 to 9 samples for the first cut. The common gate of the input sinks carries about 13 pF of MOS capacitance to slow the common-mode correction, and cmfb slews it from 0 V with a few microamperes, which is the likely cause. The same run also lost dc_codes at ff, where the transient operating point stopped with a time step too small at the sensor node.
+## Cause
 
-The notes pre_csh-common-mode-drift, pre_csh-conveyor-cutoff, pre_csh-hold-margin, pre_csh-integrator-windup, pre_csh-loop-output-headroom and pre_csh-reference-replica belong to this rebuild. The first cut stays in the converter until the rebuild starts within the power-up row.
+The cell makes its own bias from vbn, and four of its gates are slewed from the rail with about 1 uA each. The pre_csh_start bench (the cell alone from the 1 us ramp, every node at 0 V) showed the order at tt:
+
+| gate | load | start | final | time to final |
+|---|---|---|---|---|
+| vbl, the long pfet gate | about 4 pF of pfet gates | rides up with vdd | 0.45 V | about 5 us |
+| vcpl, the pfet cascode gate | about 1.5 pF | rides up with vdd | 0.11 V | about 2.5 us |
+| vsink, the copy sink gate | about 15 pF of sink gates | 0 V | 0.90 V | more than 8 us |
+| cm, the input sink gate | about 13 pF of MOS capacitance | 0 V | 0.87 V | more than 8 us |
+
+Until cm and vsink were up, the input sinks could not take the holder current, the holder gates sat at the supply and copy A carried nothing. The held error stayed at -26.5 LSB for all 15 samples of the bench. The 13 pF on cm is only one of the four slow gates.
+
+## Fix
+
+A start-up kick now brings all four gates near their final values within about 0.6 us of the end of the ramp and then turns itself off (see the start-up section of the sample/hold document). Two detectors, each a pfet on the bus gate vbp against a copy of the watched device, hold their outputs high while vsink or cm carries less than about 60 % of its final current. While either is high, a plain pfet of 10 to 25 uA pumps that gate, an nfet diode pulls vbl down near its final value and vcpl is grounded. The kick ends about 0.25 us after both detectors fall. The vsink diode also carries 4 uA in place of 1 uA, so the bump that the copy sinks couple into vsink when they leave triode decays in under 1 us.
