@@ -18,3 +18,7 @@ Until cm and vsink were up, the input sinks could not take the holder current, t
 ## Fix
 
 A start-up kick now brings all four gates near their final values within about 0.6 us of the end of the ramp and then turns itself off (see the start-up section of the sample/hold document). Two detectors, each a pfet on the bus gate vbp against a copy of the watched device, hold their outputs high while vsink or cm carries less than about 60 % of its final current. While either is high, a plain pfet of 10 to 25 uA pumps that gate, an nfet diode pulls vbl down near its final value and vcpl is grounded. The kick ends about 0.25 us after both detectors fall. The vsink diode also carries 4 uA in place of 1 uA, so the bump that the copy sinks couple into vsink when they leave triode decays in under 1 us.
+
+## Result
+
+On commit bfffb55 pre_csh_start holds copy A within 0.5 LSB from its third sample at all three corners, and the kick ends 0.33 to 0.78 us after the ramp. In the whole converter power_up gives 8 samples at tt, 9 at ss and 8 at ff. The loop margins, held errors, HD3 and noise of the block benches are those of the rebuild without the kick, and the cell draws about 4 uA more (107.5 uA at tt in pre_csh_op).
