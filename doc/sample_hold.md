@@ -1,18 +1,30 @@
 # Sample/hold cells
 
-The sample/hold group contains four cells: pre_csh, csha, cmfb and dummy_rx. pre_csh takes the sensor current and holds it for the first stage, and each csha samples the residue on its input lines and holds twice that current on two output copies. cmfb keeps the common mode of both at zero, and dummy_rx terminates a line pair that no receiver owns.
+The sample/hold group contains four cells: pre_csh, csha, cmfb and dummy_rx. pre_csh takes the sensor current and holds it for the first stage, and each csha samples the residue on its input lines and holds twice that current on two output copies. cmfb keeps the common mode of pre_csh at zero, csha senses its own common mode, and dummy_rx terminates a line pair that no receiver owns. pre_csh is still the first cut, and csha has been rebuilt around a holder that tracks in both phases.
 
-## How the sample loop works
+## How the pre_csh sample loop works
 
-Both sample/hold cells use the same regulated current copier on each side of the pair. The input line enters a node that a booster and a conveyor hold at the Vgs of a unit nfet (about 0.69 V at tt, 0.73 V at ss and 0.61 to 0.65 V at ff). The conveyor current is sensed in a level-shifted pfet diode, folded down to an nfet mirror and mirrored onto the loop output, which drives the gate of a pfet holder through the sampling switch. The loop moves the held gate until the holder carries the input current plus its bias, so the input node does not move and the conveyor current stays constant. The held gate is stored on its own MIM capacitor and on the gates of the output copies.
+pre_csh uses a regulated current copier on each side of the pair. The input line enters a node that a booster and a conveyor hold at the Vgs of a unit nfet (about 0.69 V at tt, 0.73 V at ss and 0.61 to 0.65 V at ff). The conveyor current is sensed in a level-shifted pfet diode, folded down to an nfet mirror and mirrored onto the loop output, which drives the gate of a pfet holder through the sampling switch. The loop moves the held gate until the holder carries the input current plus its bias, so the input node does not move and the conveyor current stays constant. The held gate is stored on its own MIM capacitor and on the gates of the output copies.
 
-Each output copy is a cascoded pfet copy of the holder with a cascoded nfet sink that removes the bias, so a line carries signal only. pre_csh has one holder unit per copy (unity gain) and csha has two (gain of two). The copies of the p side drive the n lines and the copies of the n side drive the p lines, because a holder carries its bias minus its input.
+Each output copy is a cascoded pfet copy of the holder with a cascoded nfet sink that removes the bias, so a line carries signal only. pre_csh has one holder unit per copy (unity gain). The copies of the p side drive the n lines and the copies of the n side drive the p lines, because a holder carries its bias minus its input.
 
 While holding, the holders are steered to ground through a series pair of switches, and the loop outputs are parked on small pfet diodes. The input node then keeps its whole bias in the conveyor and stays regulated, so the next sample starts from a settled node. The input and the holders reconnect together at the rise of the sample clock.
 
+## How the csha works
+
+Each side of the csha has an input node that a booster nfet and a conveyor hold at the booster's Vgs. The booster has the density of the comparator's input device (1 uA in W=1 L=2), so the node sits at 0.687 V at tt, 0.725 V at ss and 0.641 V at ff, 7 mV below the comparator input at tt. The conveyor is fed by a 2 uA static source, and the rest of its current is sensed in a level-shifted pfet diode, folded with a gain of four and mirrored onto the loop output. The loop output drives the holder gate, and the holder, one pfet unit on a cascode, stays on the input node in both phases. Its gate tracks all the time, so the input node stays regulated in hold and the loop never starts a sample from a railed state.
+
+The input line reaches the node only from the rise of clk_s to the fall of clk_sd, and in hold the holder returns to its bias current. The copy gates join the holder gate while clk_s is high and are sampled at its fall. In hold a pfet stand-in of about the same gate capacitance takes their place, so the loop sees one load in both phases. The loop is opened only between the fall of clk_s and the fall of clk_sd. sample_loop and cm_loop break it in that state.
+
+A unit is two W=5 L=6 pfet fingers at about 3.4 uA each, 60 um2 in all. Copy A and copy B are two units each, crossed onto the lines as in pre_csh, so the gain of two is the ratio of identical units on one gate. Copy B serves only the comparator's auto-zero. Each copy has a sink of two units, and each sink finger is two W=5.35 L=14 nfets in series on a cascode. All sink gates come from one replica stack.
+
+The conveyor is class A. When a sample raises the input current by more than the conveyor current, a catch diode at the input node takes the excess within about 0.2 V, and four times a copy of its current slews the holder gate up, up to about 15 uA. When the input current falls, the sense diode current rises without limit and the fold pulls the gate down. An overflow pfet passes the static excess to the loop output while the sense diode is cut off.
+
 ## Common mode
 
-cmfb sums the currents of two small copies (1/16 of an output unit) of the held gates and compares them with two copies of a reference gate. The reference is the gate of a replica output unit in each host, a pfet copy loaded by an nfet sink of the output geometry, so the held common mode matches the output sinks at every corner. The difference is integrated on a MOS capacitor and drives two actuator sinks on the input nodes, each limited to about 8 uA. While the enable is low, cmfb senses the reference instead of the held gates and disconnects its capacitor, which keeps it from winding up during hold.
+cmfb sums the currents of two small copies (1/16 of an output unit) of the held gates and compares them with two copies of a reference gate. The reference is the gate of a replica output unit in each host, a pfet copy loaded by an nfet sink of the output geometry, so the held common mode matches the output sinks at every corner. The difference is integrated on a MOS capacitor and drives two actuator sinks on the input nodes, each limited to about 8 uA. While the enable is low, cmfb senses the reference instead of the held gates and disconnects its capacitor, which keeps it from winding up during hold. This is how pre_csh uses it.
+
+csha has its own sense, because the holder gates are valid in both phases and the short copies in cmfb bend away from the long units on every full-scale sample. Two W=1 L=6 copies of the holder gates, cascoded at the unit drain voltage, are compared with two copies of a reference gate, and the difference is integrated on the gates of the two input sinks (W=20 L=20). The reference is the gate at which one unit finger carries the current of one sink finger, made by a replica that a follower closes.
 
 ## Ports
 
@@ -23,17 +35,18 @@ cmfb sums the currents of two small copies (1/16 of an output unit) of the held 
 | cmfb | a b ref out en vdd vss |
 | dummy_rx | ip in en vbn vcn vbp vcp vdd vss |
 
-A line counts current positive from the sender into the receiver. clk_hd is unused in both sample/hold cells and vbn, vcn are unused in dummy_rx, and they are kept for the common port order.
+A line counts current positive from the sender into the receiver. clk_hd is unused in both sample/hold cells, csha uses clk_h only to keep its input dummy off in hold, and vbn, vcn are unused in dummy_rx. They are kept for the common port order.
 
 ## Clocking
 
 | event | pre_csh | csha |
 |---|---|---|
-| loop closed, gate tracks | clk_t high | clk_s high |
-| input and holders on the input node | clk_t or clk_td high | clk_s or clk_sd high |
-| sampling instant | fall of clk_t | fall of clk_s |
-| cmfb enabled | clk_td high | clk_sd high |
-| loop outputs parked | clk_h high | clk_h high |
+| loop closed, gate tracks | clk_t high | always, except clk_s low with clk_sd high |
+| input on the input node | clk_t or clk_td high | clk_s or clk_sd high |
+| holders on the input node | clk_t or clk_td high | always |
+| sampling instant | fall of clk_t | fall of clk_s, copy gates only |
+| common mode corrected | clk_td high (cmfb) | always (own sense) |
+| loop outputs parked | clk_h high | never |
 | input on the internal dummy | clk_t and clk_td low | clk_s, clk_sd and clk_h low |
 
 In the converter pre_csh takes (clk_t, clk_h) = (p2, p1), odd stages take (clk_s, clk_h) = (p1, p2) and even stages the reverse. A csha input is open while clk_h is high, when the comparator owns the lines.
@@ -56,7 +69,28 @@ In csha_gain each input value x is applied as x, x, then -8 uA times the sign of
 
 ## Results
 
-Schematic, bias bus as stated above, csha_gain and pre_csh_hd3 on ref_master. The figures were made with `signoff sim` of each bench at each corner on the cells as committed in c4c34c2, before the ref_master start-up was reworked. The README gives the figures of the latest whole sign-off run.
+The table gives the rebuilt csha, schematic, with the first-cut pre_csh as its sender. Each figure is from `signoff sim signoff/adc.toml BENCH --corner CORNER` of the bench named in the first column on the cells of commit 1287636. csha_gain takes its bias bus from ref_master, and sample_loop, cm_loop and front_noise make it from unit diodes.
+
+| figure (bench) | tt | ss, 1.7 V, -10 C | ff, 1.9 V, 70 C | limit or target |
+|---|---|---|---|---|
+| gain_error_pct, % (csha_gain) | -0.138 | -0.135 | -0.088 | within 0.6, target 0.05 |
+| gain_error_step_pct, % (csha_gain) | +0.145 | +0.139 | +0.046 | within 0.6, target 0.1 |
+| gain_error_fit_pct, % (csha_gain) | +0.048 | +0.047 | +0.010 | |
+| gain_error_offset_na, nA (csha_gain) | +2.3 | +2.5 | -1.3 | |
+| copy B, gain_error_b_pct and gain_error_step_b_pct, % (csha_gain) | -0.142, +0.154 | -0.148, +0.180 | -0.092, +0.045 | as copy A |
+| csha_supply_ua, uA (csha_gain) | 88.8 | 88.8 | 86.9 | 77 |
+| csha_input_node_v, V (csha_gain) | 0.687 | 0.725 | 0.641 | 0.65 to 1.0, comparator within 50 mV |
+| csha_pm_deg, degrees (sample_loop) | 59.8 | 53.7 | 59.7 | at least 45 |
+| csha_gm_db, dB (sample_loop) | 9.6 | 8.0 | 9.8 | |
+| sample loop crossover, MHz (sample_loop) | 7.8 | 8.8 | 7.2 | |
+| sample loop gain at 1 kHz, dB (sample_loop) | 63.0 | 61.9 | 64.2 | |
+| csha_cm_pm_deg, degrees (cm_loop) | 57.9 | 48.7 | 58.9 | at least 45 |
+| csha_noise_na, nA rms (front_noise) | 20.2 | 21.1 | 19.6 | |
+| input_noise_na, nA rms (front_noise) | 94.2 | 79.9 | 99.8 | at most 30 |
+
+The first-cut csha gave csha_noise_na of 33.1 nA at tt in the same front_noise run, so the input noise is now almost all the first-cut pre_csh. In the like samples the error at full scale is within 0.09 %, and the worst figures come from the 1 uA inputs, where 0.14 % is 2.7 nA. The sample loop crossover also changes with the held current. A dc version of sample_loop with the sender driven to 4 uA per side gave 9.9 MHz and 55 degrees at the high-current end and 4.5 to 5.8 MHz at the low-current end, at tt, and 44 degrees at the high-current end at ss.
+
+The next table is the first cut of both cells, with `signoff sim` of each bench on the cells of commit c4c34c2, before the ref_master start-up was reworked and with 15 fF of wire load on every bench line. The README gives the figures of the latest whole sign-off run.
 
 | figure | tt | ss, 1.7 V, -10 C | ff, 1.9 V, 70 C | limit or target |
 |---|---|---|---|---|
@@ -70,16 +104,20 @@ Schematic, bias bus as stated above, csha_gain and pre_csh_hd3 on ref_master. Th
 | pre_csh hd3_dbc (dBc) | -35.1 | -36.9 | -31.5 | -55 budget |
 | supply, pre_csh / csha (uA) | 112 / 127 | 117 / 135 | 106 / 118 | 72 / 76 budget at tt |
 
-With five mismatch samples at tt (bench-made bias bus, same cells) the csha residue offset (gain_error_offset_na) spread over -1.99 to +2.15 uA, the gain line fit over -1.37 to +0.75%, and the pre_csh copy A minus copy B offset over -211 to +8 nA.
+With five mismatch samples at tt (bench-made bias bus, first-cut cells) the csha residue offset (gain_error_offset_na) spread over -1.99 to +2.15 uA, the gain line fit over -1.37 to +0.75%, and the pre_csh copy A minus copy B offset over -211 to +8 nA.
 
 ## Known limits
 
-The cells are a first cut and miss several targets. The gain error row fails at ss, where samples scatter by about 60 nA with the ref_master bus although the line fit is within 0.2%. With the bench-made bus the same bench gave 0.31, 0.28 and 0.44% at tt, ss and ff, so the settling depends on how the bus recovers from the switching kicks of the cells. The noise estimate is about three times the 30 nA row. Most of it comes from the small fold and level-shift devices and from the booster voltage noise, which the 5 pF sensor turns into input current above 1 MHz. The residue offset with mismatch is far above the 25 nA budget, because every bias current on the input node (sink, actuator, clamp and the conveyor current set by the fold balance) enters the held current on one side only. pre_csh tracking is too slow for the 937.5 kHz tone, and the lag depends on the holder gm, which limits HD3. Both cells draw well over their power budget, mainly in the loop (conveyor, level shift, fold and loop output bias) and the replica unit. A held value still carries 20 to 60 nA of the previous sample after an opposite full-scale step.
+The rebuilt csha meets its rows and loop margins at the three corners but not the design targets. The gain error is 0.09 to 0.14 % against 0.05 %, and the error after an opposite full-scale sample is 0.14 % at tt and ss against 0.1 %. The loop gain of 62 to 64 dB alone accounts for about 0.07 %. The cell draws 87 to 89 uA against 77 uA. The units carry about 6.9 uA at tt, because the first-cut pre_csh sends a line common mode near +0.9 uA, and the held current falls to about 1.9 uA at the low end of the swing. Sink settings that left the units near 5 uA cut the holder off at full scale, with gain errors of 1.6 to 2.3 % at tt.
+
+A unit is 60 um2, a quarter of the plan's stage 1 unit, which keeps five units on one gate near an 8 MHz crossover. The residue offset with mismatch is therefore expected above the 31 nA budget, and only the mismatch run below measures it. The conveyor is class A with a catch diode at the input node, so a full-scale step still moves the input node by up to 0.2 V for about 30 ns.
+
+The cell starts slowly. All sink gates, about 20 pF, come from a 1 uA replica diode, and the common-mode node carries 13 pF, so the common mode settles several microseconds after the bias bus. Faster starts were simulated and not adopted, as described in the note on the slow start of the sink gates. The power-up row of the converter has not been run with this cell.
+
+The first-cut pre_csh misses several targets. Its noise is about three times the 30 nA row, mostly from the small fold and level-shift devices and from the booster voltage noise, which the 5 pF sensor turns into input current above 1 MHz. Its tracking is too slow for the 937.5 kHz tone, and the lag depends on the holder gm, which limits HD3. It draws well over its power budget, mainly in the loop and the replica unit.
 
 ## Rebuild attempts
 
-Both cells were rebuilt once to the front-end rules of matched units at gm/Id 5 or below, and neither rebuild is in the converter yet. The rebuilt pre_csh (commit 3689778) met its loop margins, held copy A within 0.09 to 0.20 % and raised HD3 to -46 to -51 dBc, but it left the power-up row at 17 to 19 samples and more. The rebuilt csha (commit 5d4a313) settled too slowly and missed its gain by 1 to 5 %. `doc/failures/pre_csh-rebuild-start-up.md` and `doc/failures/csha-rebuild-matched-units.md` give their figures and causes.
-
-Every bench line now carries 20 fF of wire load, the value in adc7. The figures in the results table above were made with 15 fF.
+A pre_csh rebuilt to the front-end rules (commit 3689778) met its loop margins, held copy A within 0.09 to 0.20 % and raised HD3 to -46 to -51 dBc, but it left the power-up row at 17 to 19 samples and more, so the first cut stays in the converter. An earlier csha rebuild on 294 um2 units (commit 5d4a313) settled too slowly and missed its gain by 1 to 5 %. The notes in doc/failures on the pre_csh rebuild start-up and on the csha rebuild on matched units give their figures and causes.
 
 ngspice has no periodic noise analysis, so front_noise is an estimate from .noise at frozen clock states. Its 1 kHz lower limit leaves out drift below that frequency.
