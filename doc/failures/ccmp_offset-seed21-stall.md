@@ -8,6 +8,6 @@ Newton iteration from zero never converges on this bench, because of the start-u
 
 ## Fix
 
-The search no longer resets the circuit for each run. The previous and the test input are added by two pairs of voltage-controlled current sources whose gains are altered between runs, so every run still starts from its own operating point at the previous input and runs the same microsecond as before. The first operating point, at zero input, keeps its bias bus as parameters of a nodeset, and one reset hands them to all later operating points. Newton then converges directly for about half of the runs and falls back to stepping for the rest. The bench keeps the default solver because of the nodesets.
+The search no longer resets the circuit for each run. The previous and the test input are added by two pairs of voltage-controlled current sources whose gains are altered between runs, so every run still starts from its own operating point at the previous input and runs the same microsecond as before. The first operating point, at zero input, keeps its bias bus as parameters of a nodeset, and one reset hands them to all later operating points. Newton then converges directly at every operating point for some seeds (seed 3 at tt) and still needs stepping for others (seed 2). The bench keeps the default solver because of the nodesets.
 
-Seed 21 at tt now gives 1.98 nA, and seeds 1 to 3 read within 0.02 nA of their old values.
+With the deck of bd3469a, seed 21 at tt gives 2.73 nA in 52 s (ngspice on the composed deck), and seeds 1 to 4 at tt read within 0.75 nA of their old offsets (`signoff sim`).
