@@ -62,14 +62,14 @@ The table gives the CPU time of one run of each long bench. The sign-off column 
 | ccmp_offset_known_swapped | 3 | | | 76 s |
 | ccmp_dflip | 3 | | 259 s | 183 s |
 | dc_codes | 3 | about 21 min | 21.3 min | 21.0 min |
-| tone | 1 | 26 min | | |
+| tone | 1 | 26 min | | 28.1 min |
 | power_up | 3 | about 15 min | | 16.2 min |
 | every other bench | | 74 min in all | | |
 | whole sign-off | | 375 min | | about 345 min, estimated |
 
 A ccmp_offset test is one microsecond of transient from the operating point at the previous input, as before, but the search no longer parses the circuit again for each test, and the operating points start from the bias bus of the first one, at zero input. For some seeds Newton then converges directly at every operating point (seed 3), and for others they still take gmin and source stepping, about 5000 iterations or 4 to 5 s each (seed 2). The offsets at tt moved by at most 0.75 nA (seed 2, -0.72 to -1.47 nA), and the known-offset decks read 41.75 nA and -40.64 nA. ccmp_dflip reads +1.15 nA instead of -2.27 nA at tt, because its reference offset, with the previous decision held at one, moved by one step of the 1.5 nA resolution (1.31 nA to -0.19 nA), and both shifts moved with it. Neither a longer step limit nor one transient for the whole search kept the known offset, as the failure note "ccmp_offset: a 20 ns step limit moved the known offset" describes. The estimate in the table counts 47 s for a ccmp_offset run at tt and 80 s at the other two corners, and every other bench as in the sign-off run.
 
-The whole-converter runs start from the supply ramp with every node at 0 V, because the operating point of the whole converter does not converge at every corner, and the power_up row shows only that every code is right 10 samples after the ramp, so each carries 12 periods of warm-up. At tt, dc_codes of 3992249 takes 23807 accepted and 1661 rejected time points and 89914 iterations in its 40 periods, 31.6 s of CPU a period, and 18292 of its time steps are exactly the 1 ns step limit. Its codes and power are those of 809ad5d, and power_up still settles after 8 samples. A larger step limit changes the codes, as the failure note "dc_codes: the codes depend on the transient step limit" describes, so the converter runs are as long as before, and the whole sign-off still needs about twice the 150 CPU minutes.
+The whole-converter runs start from the supply ramp with every node at 0 V, because the operating point of the whole converter does not converge at every corner, and the power_up row shows only that every code is right 10 samples after the ramp, so each carries 12 periods of warm-up. At tt, dc_codes of 3992249 takes 23807 accepted and 1661 rejected time points and 89914 iterations in its 40 periods, 31.6 s of CPU a period, and 18292 of its time steps are exactly the 1 ns step limit. Its codes and power are those of 809ad5d, tone still gives 33.36 dB, and power_up still settles after 8 samples. A larger step limit changes the codes, as the failure note "dc_codes: the codes depend on the transient step limit" describes, so the converter runs are as long as before, and the whole sign-off still needs about twice the 150 CPU minutes.
 
 ## Tools
 
