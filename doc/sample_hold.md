@@ -150,6 +150,8 @@ The first-cut pre_csh gave 8, 7 and 9 samples in power_up (sign-off run of afd9d
 
 At ss the last error above 1 LSB is a single -2 at the ninth sample (5.5 us), while pre_csh_start at ss holds copy A within 0.04 LSB from its fifth sample on and moves its line common mode by less than 0.15 uA after the sixth. A power_up run at ss on the same tree with the first-cut pre_csh of 809ad5d gave 26 -8 -49 37 -5 -5 -3 1 -1 0 -1 -1 (7 samples), so the later stages leave errors of 1 LSB until about the 14th sample there with either pre_csh.
 
+Three more whole-converter runs were made at tt on the cells of bfffb55, which the later commits leave unchanged. dc_codes (`signoff sim signoff/adc.toml dc_codes --corner tt`) gave max_code_error_lsb = 2 against the limit of 1, as the first cut did in the sign-off run of afd9dfc, and 1.94 mW. The error is +1 on every negative input beyond about -4 uA and -1 on every positive one beyond about +4 uA, and +2 on the first judged sample (-7.69 uA at 6.5 us). That is a gain pattern, which the held error of pre_csh (0.09 % at tt) does not account for. The input common-mode record (`signoff sim records/records.toml input_cm --corner tt --at input_cm=2u,-2u`, run one value at a time) gave max_code_error_lsb = 1 at +2 uA and 1 at -2 uA, against 7 and 13 LSB for the first cut. The first cut took the input common mode in actuator sinks on its input nodes, and the rebuilt cell takes it in its input sinks, whose common gate cmfb moves.
+
 With four mismatch samples at tt, `signoff sim records/records.toml csha_gain --corner tt --samples 4 -j 1` on the rebuilt pre_csh of f3ee46f (before the start-up kick, same core) gave a copy A minus copy B offset (pre_copy_ab_offset_na) of -19.6, +33.2, -33.1 and -38.8 nA, which the front_copy_offset row of that configuration reads as -113 nA at 3 sigma about the mean, against 148 nA in the plan. Four samples give only a rough spread.
 
 With five mismatch samples at tt (bench-made bias bus, first-cut cells) the csha residue offset (gain_error_offset_na) spread over -1.99 to +2.15 uA, the gain line fit over -1.37 to +0.75%, and the pre_csh copy A minus copy B offset over -211 to +8 nA.
@@ -158,7 +160,7 @@ With five mismatch samples at tt (bench-made bias bus, first-cut cells) the csha
 
 The csha is a first cut and misses several targets. The gain error row fails at ss, where samples scatter by about 60 nA with the ref_master bus although the line fit is within 0.2%. With the bench-made bus the same bench gave 0.31, 0.28 and 0.44% at tt, ss and ff, so the settling depends on how the bus recovers from the switching kicks of the cells. The noise estimate is about three times the 30 nA row. Most of it comes from the small fold and level-shift devices and from the booster voltage noise, which the 5 pF sensor turns into input current above 1 MHz. The residue offset with mismatch is far above the 25 nA budget, because every bias current on the input node (sink, actuator, clamp and the conveyor current set by the fold balance) enters the held current on one side only. The csha draws well over its power budget, mainly in the loop (conveyor, level shift, fold and loop output bias) and the replica unit. A held value still carries 20 to 60 nA of the previous sample after an opposite full-scale step.
 
-The rebuilt pre_csh meets both loop margins, starts within the power-up row and holds its error near 0.1% at tt and ff, but it misses several targets. At ss the held gate falls to 0.2 V at the negative extreme of the swing, where the fold cascode runs out of headroom, and the error reaches 0.20%. The sample loop crosses over near 5 MHz, not 10 MHz, because poles between 15 and 25 MHz in the regulated input and the sense branch leave too little phase above that. HD3 therefore reaches only -46 to -51 dBc. The same crossover and the 2 kohm damper leave 28 to 31 nA of track noise, most of it booster voltage noise that the 5 pF sensor turns into input current. The cell draws about 104 uA against the 70 uA budget, mostly in the three units with their sinks and in the conveyors with their static sources. The lines carry a common mode of -211 to -371 nA, which a receiver must absorb. After the supply ramp the common gate and vsink overshoot by up to 167 and 183 mV at ff, when the input and copy sinks leave triode, and the line common mode reaches +4 uA for a few samples before it returns.
+The rebuilt pre_csh meets both loop margins, starts within the power-up row and holds its error near 0.1% at tt and ff, but it misses several targets. At ss the held gate falls to 0.2 V at the negative extreme of the swing, where the fold cascode runs out of headroom, and the error reaches 0.20%. The sample loop crosses over near 5 MHz, not 10 MHz, because poles between 15 and 25 MHz in the regulated input and the sense branch leave too little phase above that. HD3 therefore reaches only -46 to -51 dBc. The same crossover and the 2 kohm damper leave 28 to 31 nA of track noise, most of it booster voltage noise that the 5 pF sensor turns into input current. The cell draws about 108 uA against the 70 uA budget, mostly in the three units with their sinks and in the conveyors with their static sources, and about 4 uA of it in the start-up detectors and the wider vsink diode. The lines carry a common mode of -211 to -371 nA, which a receiver must absorb. After the supply ramp the common gate and vsink overshoot by up to 167 and 183 mV at ff, when the input and copy sinks leave triode, and the line common mode reaches +4 uA for a few samples before it returns.
 
 The rebuilt csha (commit 5d4a313) settled too slowly and missed its gain by 1 to 5 %, so the converter keeps the first-cut csha (`doc/failures/csha-rebuild-matched-units.md`).
 
