@@ -63,7 +63,7 @@ Xdsp ba vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=2 ad=0.261 as=0.261 pd=2.38 
 Xdst ba vsink dsm vss sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xdsb dsm vsink vss vss sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xdcp bc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=2 ad=0.261 as=0.261 pd=2.38 ps=2.38
-Xdcn bc cm vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=20 ad=0.406 as=0.406 pd=3.38 ps=3.38
+Xdcn bc cm vss vss sky130_fd_pr__nfet_01v8 w=4.7 l=20 ad=1.363 as=1.363 pd=9.98 ps=9.98
 
 * hold the kick about 0.25 us after both gates are up
 * kickn starts at ground with the supply, so the kick is asserted from the first instant.

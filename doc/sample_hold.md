@@ -50,6 +50,8 @@ A start-up kick takes care of this. Two detectors, each a pfet on vbp against a 
 
 The kick node starts at ground with the supply, so the kick is asserted from the first instant, and it ends about 0.25 us after both detectors have fallen. After that every start-up device is off and the detectors draw about 0.6 uA each. The vsink diode carries 4 uA (four stacks of the eighth-sink width), so that vsink recovers within about 1 us from the bump that the copy sinks couple into it when they leave triode. The kick rearms whenever vsink or cm falls below its threshold.
 
+csha has the same two slow gates, vsink on about 20 pF of sink gates and cm on the two input sinks and about 13 pF of MOS capacitance, and carries a copy of the same kick. Its detectors watch an eighth-sink stack on vsink and a W=4.7 L=20 nfet on cm (csha sets cm near 0.74 V at tt, lower than pre_csh), the kick pumps both gates and pulls vbl and vcpl down as in pre_csh, and its vsink diode carries 4 uA (four stacks of a third of a sink finger) for the same reason. In normal operation the detectors are low, the pumps and pull-downs are off and the held value and the loops do not see the kick.
+
 ## Common mode
 
 cmfb sums the currents of two small copies (1/16 of an output unit) of the held gates and compares them with two copies of a reference gate. The reference is the gate of a replica output unit in each host, a pfet copy loaded by an nfet sink of the output geometry, so the held common mode matches the output sinks at every corner. The difference is integrated on a MOS capacitor. In csha it drives two actuator sinks on the input nodes, each limited to about 8 uA, and in pre_csh the common gate of the two input sinks. While the enable is low, cmfb senses the reference instead of the held gates and disconnects its capacitor, which keeps it from winding up during hold.
