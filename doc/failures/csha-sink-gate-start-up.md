@@ -11,3 +11,9 @@ Three faster starts were simulated and not adopted (csha_gain, uncommitted varia
 | replica diode at 3 uA, extra capacitors removed, sinks resized | 89 uA, +0.28 % | 89 uA, +0.33 % |
 
 The follower put the replica's 1 uA source within about 0.2 V of the supply at ss, so the sinks and units fell to about 4.5 uA there and the holder cut off at full scale. A faster replica diode alone brought the sink gate up within 5.7 us of the bus and the common mode within about 6 us, but without the 13 pF on the common-mode node the gain error rose from -0.14 to +0.28 % at tt. The cause of that rise is not known. The committed cell keeps the slow start, and the power-up row of the converter has not been run with it.
+
+## Fix
+
+csha now carries a copy of the pre_csh start-up kick (see the start-up section of the sample/hold document). Detectors on vsink and cm hold the kick while either gate carries less than about 60 % of its final current, pumps lift both gates, and vbl and vcpl are pulled down as in pre_csh. The vsink diode carries 4 uA in four stacks, so vsink finishes the last 60 to 100 mV after its pump within about 1 us.
+
+The first version (commit 65f65e5) took the cm detector of pre_csh unchanged, a W=1.4 L=20 nfet. csha holds cm near 0.74 V at tt, against 0.87 V in pre_csh, so that detector carried about 0.34 uA against the 0.68 uA of its pull-up and never fell. The kick stayed on, and csha_gain gave gain_error_pct -31.0 % at tt. A W=4.7 L=20 detector puts the threshold near 60 % of the final current (commit 78a8c63).
