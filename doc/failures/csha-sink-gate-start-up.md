@@ -17,3 +17,5 @@ The follower put the replica's 1 uA source within about 0.2 V of the supply at s
 csha now carries a copy of the pre_csh start-up kick (see the start-up section of the sample/hold document). Detectors on vsink and cm hold the kick while either gate carries less than about 60 % of its final current, pumps lift both gates, and vbl and vcpl are pulled down as in pre_csh. The vsink diode carries 4 uA in four stacks, so vsink finishes the last 60 to 100 mV after its pump within about 1 us.
 
 The first version (commit 65f65e5) took the cm detector of pre_csh unchanged, a W=1.4 L=20 nfet. csha holds cm near 0.74 V at tt, against 0.87 V in pre_csh, so that detector carried about 0.34 uA against the 0.68 uA of its pull-up and never fell. The kick stayed on, and csha_gain gave gain_error_pct -31.0 % at tt. A W=4.7 L=20 detector puts the threshold near 60 % of the final current (commit 78a8c63).
+
+On commit 78a8c63 at tt, csha_gain gives gain_error_pct -0.10 % and gain_error_step_pct -0.08 %, sample_loop a csha phase margin of 59.7 deg and cm_loop 59.1 deg. The power-up row of the converter has not yet been run with the kick.
