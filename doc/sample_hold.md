@@ -1,14 +1,8 @@
 # Sample/hold cells
 
-The sample/hold group contains four cells: pre_csh, csha, cmfb and dummy_rx. pre_csh takes the sensor current and holds it for the first stage, and each csha samples the residue on its input lines and holds twice that current on two output copies. cmfb keeps the common mode of both at zero, and dummy_rx terminates a line pair that no receiver owns.
-
-## How the sample loop works
-
-The csha uses a regulated current copier on each side of the pair. The input line enters a node that a booster and a conveyor hold at the Vgs of a unit nfet (about 0.69 V at tt, 0.73 V at ss and 0.61 to 0.65 V at ff). The conveyor current is sensed in a level-shifted pfet diode, folded down to an nfet mirror and mirrored onto the loop output, which drives the gate of a pfet holder through the sampling switch. The loop moves the held gate until the holder carries the input current plus its bias, so the input node does not move and the conveyor current stays constant. The held gate is stored on its own MIM capacitor and on the gates of the output copies.
+The sample/hold group contains four cells: pre_csh, csha, cmfb and dummy_rx. pre_csh takes the sensor current and holds it for the first stage, and each csha samples the residue on its input lines and holds twice that current on two output copies. Both cells keep a holder on a regulated input node in both phases, so the holder gate tracks all the time and the copy gates are sampled from it. cmfb keeps the common mode of pre_csh at zero, csha senses its own common mode, and dummy_rx terminates a line pair that no receiver owns.
 
 Each output copy is a cascoded pfet copy of the holder with a cascoded nfet sink that removes the bias, so a line carries signal only. pre_csh has one holder unit per copy (unity gain) and csha has two (gain of two). The copies of the p side drive the n lines and the copies of the n side drive the p lines, because a holder carries its bias minus its input.
-
-While a csha holds, its holders are steered to ground through a series pair of switches, and the loop outputs are parked on small pfet diodes. The input node then keeps its whole bias in the conveyor and stays regulated, so the next sample starts from a settled node. The input and the holders reconnect together at the rise of the sample clock.
 
 ## How pre_csh works
 
@@ -38,6 +32,16 @@ The operating points in the table below come from pre_csh_op at tt, a tracking p
 
 The loop switch between the loop output and the holder gate opens only while clk_t and clk_h are both high. That state never occurs in the converter, and the loop-gain benches use it to open the loop. While clk_t is low, a 1.8 pF stand-in capacitor joins the holder gate in place of the copy gates, so the loop has about the same crossover in both phases. The stand-in rejoins just after the sampling instant, and the loop absorbs the charge it brings during the hold.
 
+## How the csha works
+
+Each side of the csha has an input node that a booster nfet and a conveyor hold at the booster's Vgs. The booster has the density of the comparator's input device (1 uA in W=1 L=2), so the node sits at 0.687 V at tt, 0.725 V at ss and 0.641 V at ff, 7 mV below the comparator input at tt. The conveyor is fed by a 2 uA static source, and the rest of its current is sensed in a level-shifted pfet diode, folded with a gain of four and mirrored onto the loop output. The loop output drives the holder gate, and the holder, one pfet unit on a cascode, stays on the input node in both phases. Its gate tracks all the time, so the input node stays regulated in hold and the loop never starts a sample from a railed state.
+
+The input line reaches the node only from the rise of clk_s to the fall of clk_sd, and in hold the holder returns to its bias current. The copy gates join the holder gate while clk_s is high and are sampled at its fall. In hold a pfet stand-in of about the same gate capacitance takes their place, so the loop sees one load in both phases. The loop is opened only between the fall of clk_s and the fall of clk_sd. sample_loop and cm_loop break it in that state.
+
+A unit is two W=5 L=6 pfet fingers at about 3.4 uA each, 60 um2 in all. Copy A and copy B are two units each, crossed onto the lines as in pre_csh, so the gain of two is the ratio of identical units on one gate. Copy B serves only the comparator's auto-zero. Each copy has a sink of two units, and each sink finger is two W=5.35 L=14 nfets in series on a cascode. All sink gates come from one replica stack.
+
+The conveyor is class A. When a sample raises the input current by more than the conveyor current, a catch diode at the input node takes the excess within about 0.2 V, and four times a copy of its current slews the holder gate up, up to about 15 uA. When the input current falls, the sense diode current rises without limit and the fold pulls the gate down. An overflow pfet passes the static excess to the loop output while the sense diode is cut off.
+
 ## Start-up
 
 pre_csh makes its own bias gates from vbn and vcn, and without help four of them would reach their final values only several microseconds after the supply ramp. vbl and vcpl ride up with the supply through the pfet gates they drive, and vsink and the common gate cm start at ground under about 15 pF and 13 pF of gate capacitance. Until vsink and cm are up, the input sinks cannot take the holder current, the holder gates rest at the supply and the copies carry nothing.
@@ -54,7 +58,9 @@ csha has the same two slow gates, vsink on about 20 pF of sink gates and cm on t
 
 ## Common mode
 
-cmfb sums the currents of two small copies (1/16 of an output unit) of the held gates and compares them with two copies of a reference gate. The reference is the gate of a replica output unit in each host, a pfet copy loaded by an nfet sink of the output geometry, so the held common mode matches the output sinks at every corner. The difference is integrated on a MOS capacitor. In csha it drives two actuator sinks on the input nodes, each limited to about 8 uA, and in pre_csh the common gate of the two input sinks. While the enable is low, cmfb senses the reference instead of the held gates and disconnects its capacitor, which keeps it from winding up during hold.
+cmfb compares the two pre_csh holder gates with a reference gate and integrates the difference on the common gate of the two input sinks. It senses with short copies (1/16 of an output unit). Its enable is tied high in pre_csh, because the holder gates are valid in both phases.
+
+csha has its own sense, because the short copies in cmfb bend away from the long units on every full-scale sample. Two W=1 L=6 copies of the holder gates, cascoded at the unit drain voltage, are compared with two copies of a reference gate, and the difference is integrated on the gates of the two input sinks (W=20 L=20). The reference is the gate at which one unit finger carries the current of one sink finger, made by a replica that a follower closes.
 
 ## Ports
 
@@ -65,20 +71,20 @@ cmfb sums the currents of two small copies (1/16 of an output unit) of the held 
 | cmfb | a b ref out en vdd vss |
 | dummy_rx | ip in en vbn vcn vbp vcp vdd vss |
 
-A line counts current positive from the sender into the receiver. clk_td, clk_hd and vcp are unused in pre_csh, which takes clk_h only to open its loop in the loop-gain benches and makes its own bias from vbn and vcn. Its vbp feeds only the start-up detectors. clk_hd is unused in csha, and vbn, vcn are unused in dummy_rx. They are kept for the common port order.
+A line counts current positive from the sender into the receiver. clk_td, clk_hd and vcp are unused in pre_csh, which takes clk_h only to open its loop in the loop-gain benches and makes its own bias from vbn and vcn. In both sample/hold cells vbp feeds the start-up detectors. clk_hd is unused in csha, which uses clk_h only to keep its input dummy off in hold, and vbn, vcn are unused in dummy_rx. They are kept for the common port order.
 
 ## Clocking
 
 | event | pre_csh | csha |
 |---|---|---|
-| loop closed, gate tracks | always, unless clk_t and clk_h are both high | clk_s high |
-| input and holders on the input node | always | clk_s or clk_sd high |
-| sampling instant | fall of clk_t | fall of clk_s |
-| cmfb enabled | always | clk_sd high |
-| loop outputs parked | never | clk_h high |
+| loop closed, gate tracks | always, unless clk_t and clk_h are both high | always, except clk_s low with clk_sd high |
+| input on the input node | always | clk_s or clk_sd high |
+| holders on the input node | always | always |
+| sampling instant, copy gates only | fall of clk_t | fall of clk_s |
+| common mode corrected | always (cmfb) | always (own sense) |
 | input on the internal dummy | never (no dummy) | clk_s, clk_sd and clk_h low |
 
-In the converter pre_csh takes (clk_t, clk_h) = (p2, p1), odd stages take (clk_s, clk_h) = (p1, p2) and even stages the reverse. A csha input is open while clk_h is high, when the comparator owns the lines.
+In the converter pre_csh takes (clk_t, clk_h) = (p2, p1), odd stages take (clk_s, clk_h) = (p1, p2) and even stages the reverse. A csha input is open while clk_h is high, when the comparator owns the lines. The loop-gain benches open each loop in the state that never occurs in the converter (pre_csh) or in the short gap between the fall of clk_s and the fall of clk_sd (csha).
 
 dummy_rx joins the two lines on one node while en is high. The node is held near the receiver voltage by a diode of the same density as the input booster device, fed with about 3 uA, and the differential current passes from one line to the other through the two switches.
 
@@ -101,21 +107,7 @@ In csha_gain each input value x is applied as x, x, then -8 uA times the sign of
 
 ## Results
 
-Schematic, bias bus as stated above, csha_gain and pre_csh_hd3 on ref_master. The figures in the first table were made with `signoff sim` of each bench at each corner on the cells as committed in c4c34c2, before the ref_master start-up was reworked and with 15 fF of line load. The csha entries still describe the cell in the converter. The pre_csh entries belong to the first cut, which the rebuilt cell has replaced.
-
-| figure | tt | ss, 1.7 V, -10 C | ff, 1.9 V, 70 C | limit or target |
-|---|---|---|---|---|
-| sample loop phase margin, pre_csh / csha (deg) | 81 / 71 | 79 / 62 | 82 / 73 | at least 45 |
-| sample loop gain margin, pre_csh / csha (dB) | 10.4 / 13.6 | 11.8 / 8.8 | 10.5 / 14.7 | |
-| common-mode loop phase margin, pre_csh / csha (deg) | 69 / 65 | 72 / 56 | 78 / 66 | at least 45 |
-| csha gain line fit against 2 (%) | -0.33 | -0.18 | -0.27 | |
-| csha gain_error_pct (%) | -0.55 | +0.80 | -0.40 | 0.6, target 0.15 |
-| csha gain_error_step_pct (%) | -0.92 | -1.94 | -0.85 | settling within 0.05% of full scale |
-| input_noise_na (nA rms) | 97.8 | 84.5 | 102.8 | at most 30 |
-| pre_csh hd3_dbc (dBc) | -35.1 | -36.9 | -31.5 | -55 budget |
-| supply, pre_csh / csha (uA) | 112 / 127 | 117 / 135 | 106 / 118 | 72 / 76 budget at tt |
-
-The table below gives the rebuilt pre_csh in the converter. Each figure comes from `signoff sim signoff/adc.toml BENCH --corner CORNER` with the bench named in the first column, on the cells of commit bfffb55 and with 20 fF of line load.
+The table below gives the rebuilt pre_csh in the converter. Each figure comes from `signoff sim signoff/adc.toml BENCH --corner CORNER` with the bench named in the first column, on the cells of commit bfffb55 (with the first-cut csha and reference pairs) and with 20 fF of line load.
 
 | figure (bench) | tt | ss, 1.7 V, -10 C | ff, 1.9 V, 70 C | limit or target |
 |---|---|---|---|---|
@@ -152,18 +144,53 @@ The first-cut pre_csh gave 8, 7 and 9 samples in power_up (sign-off run of afd9d
 
 At ss the last error above 1 LSB is a single -2 at the ninth sample (5.5 us), while pre_csh_start at ss holds copy A within 0.04 LSB from its fifth sample on and moves its line common mode by less than 0.15 uA after the sixth. A power_up run at ss on the same tree with the first-cut pre_csh of 809ad5d gave 26 -8 -49 37 -5 -5 -3 1 -1 0 -1 -1 (7 samples), so the later stages leave errors of 1 LSB until about the 14th sample there with either pre_csh.
 
-Three more whole-converter runs were made at tt on the cells of bfffb55, which the later commits leave unchanged. dc_codes (`signoff sim signoff/adc.toml dc_codes --corner tt`) gave max_code_error_lsb = 2 against the limit of 1, as the first cut did in the sign-off run of afd9dfc, and 1.94 mW. The error is +1 on every negative input beyond about -4 uA and -1 on every positive one beyond about +4 uA, and +2 on the first judged sample (-7.69 uA at 6.5 us). That is a gain pattern, which the held error of pre_csh (0.09 % at tt) does not account for. The input common-mode record (`signoff sim records/records.toml input_cm --corner tt --at input_cm=2u,-2u`, run one value at a time) gave max_code_error_lsb = 1 at +2 uA and 1 at -2 uA, against 7 and 13 LSB for the first cut. The first cut took the input common mode in actuator sinks on its input nodes, and the rebuilt cell takes it in its input sinks, whose common gate cmfb moves.
+Three more whole-converter runs were made at tt on the cells of bfffb55, with the first-cut csha and reference pairs. dc_codes (`signoff sim signoff/adc.toml dc_codes --corner tt`) gave max_code_error_lsb = 2 against the limit of 1, as the first cut did in the sign-off run of afd9dfc, and 1.94 mW. The error is +1 on every negative input beyond about -4 uA and -1 on every positive one beyond about +4 uA, and +2 on the first judged sample (-7.69 uA at 6.5 us). That is a gain pattern, which the held error of pre_csh (0.09 % at tt) does not account for. The input common-mode record (`signoff sim records/records.toml input_cm --corner tt --at input_cm=2u,-2u`, run one value at a time) gave max_code_error_lsb = 1 at +2 uA and 1 at -2 uA, against 7 and 13 LSB for the first cut. The first cut took the input common mode in actuator sinks on its input nodes, and the rebuilt cell takes it in its input sinks, whose common gate cmfb moves.
 
 With four mismatch samples at tt, `signoff sim records/records.toml csha_gain --corner tt --samples 4 -j 1` on the rebuilt pre_csh of f3ee46f (before the start-up kick, same core) gave a copy A minus copy B offset (pre_copy_ab_offset_na) of -19.6, +33.2, -33.1 and -38.8 nA, which the front_copy_offset row of that configuration reads as -113 nA at 3 sigma about the mean, against 148 nA in the plan. Four samples give only a rough spread.
+
+The next table gives the rebuilt csha before its start-up kick, schematic, with the first-cut pre_csh as its sender. Each figure is from `signoff sim signoff/adc.toml BENCH --corner CORNER` of the bench named in the first column on the cells of commit 1287636. csha_gain takes its bias bus from ref_master, and sample_loop, cm_loop and front_noise make it from unit diodes.
+
+| figure (bench) | tt | ss, 1.7 V, -10 C | ff, 1.9 V, 70 C | limit or target |
+|---|---|---|---|---|
+| gain_error_pct, % (csha_gain) | -0.138 | -0.135 | -0.088 | within 0.6, target 0.05 |
+| gain_error_step_pct, % (csha_gain) | +0.145 | +0.139 | +0.046 | within 0.6, target 0.1 |
+| gain_error_fit_pct, % (csha_gain) | +0.048 | +0.047 | +0.010 | |
+| gain_error_offset_na, nA (csha_gain) | +2.3 | +2.5 | -1.3 | |
+| copy B, gain_error_b_pct and gain_error_step_b_pct, % (csha_gain) | -0.142, +0.154 | -0.148, +0.180 | -0.092, +0.045 | as copy A |
+| csha_supply_ua, uA (csha_gain) | 88.8 | 88.8 | 86.9 | 77 |
+| csha_input_node_v, V (csha_gain) | 0.687 | 0.725 | 0.641 | 0.65 to 1.0, comparator within 50 mV |
+| csha_pm_deg, degrees (sample_loop) | 59.8 | 53.7 | 59.7 | at least 45 |
+| csha_gm_db, dB (sample_loop) | 9.6 | 8.0 | 9.8 | |
+| sample loop crossover, MHz (sample_loop) | 7.8 | 8.8 | 7.2 | |
+| sample loop gain at 1 kHz, dB (sample_loop) | 63.0 | 61.9 | 64.2 | |
+| csha_cm_pm_deg, degrees (cm_loop) | 57.9 | 48.7 | 58.9 | at least 45 |
+| csha_noise_na, nA rms (front_noise) | 20.2 | 21.1 | 19.6 | |
+| input_noise_na, nA rms (front_noise) | 94.2 | 79.9 | 99.8 | at most 30 |
+
+The first-cut csha gave csha_noise_na of 33.1 nA at tt in the same front_noise run, so the input noise is now almost all the first-cut pre_csh. In the like samples the error at full scale is within 0.09 %, and the worst figures come from the 1 uA inputs, where 0.14 % is 2.7 nA. The sample loop crossover also changes with the held current. A dc version of sample_loop with the sender driven to 4 uA per side gave 9.9 MHz and 55 degrees at the high-current end and 4.5 to 5.8 MHz at the low-current end, at tt, and 44 degrees at the high-current end at ss.
+
+With the start-up kick (commit 78a8c63, which the later commits leave unchanged) and the rebuilt pre_csh as sender, csha_gain at tt gives gain_error_pct -0.104 %, gain_error_step_pct -0.083 % and csha_supply_ua 94.9, sample_loop a csha phase margin of 59.7 degrees and cm_loop 59.1 degrees. The README gives the figures of the latest whole sign-off run at every corner.
+
+The next table is the first cut of both cells, with `signoff sim` of each bench on the cells of commit c4c34c2, before the ref_master start-up was reworked and with 15 fF of wire load on every bench line. 
+
+| figure | tt | ss, 1.7 V, -10 C | ff, 1.9 V, 70 C | limit or target |
+|---|---|---|---|---|
+| sample loop phase margin, pre_csh / csha (deg) | 81 / 71 | 79 / 62 | 82 / 73 | at least 45 |
+| sample loop gain margin, pre_csh / csha (dB) | 10.4 / 13.6 | 11.8 / 8.8 | 10.5 / 14.7 | |
+| common-mode loop phase margin, pre_csh / csha (deg) | 69 / 65 | 72 / 56 | 78 / 66 | at least 45 |
+| csha gain line fit against 2 (%) | -0.33 | -0.18 | -0.27 | |
+| csha gain_error_pct (%) | -0.55 | +0.80 | -0.40 | 0.6, target 0.15 |
+| csha gain_error_step_pct (%) | -0.92 | -1.94 | -0.85 | settling within 0.05% of full scale |
+| input_noise_na (nA rms) | 97.8 | 84.5 | 102.8 | at most 30 |
+| pre_csh hd3_dbc (dBc) | -35.1 | -36.9 | -31.5 | -55 budget |
+| supply, pre_csh / csha (uA) | 112 / 127 | 117 / 135 | 106 / 118 | 72 / 76 budget at tt |
 
 With five mismatch samples at tt (bench-made bias bus, first-cut cells) the csha residue offset (gain_error_offset_na) spread over -1.99 to +2.15 uA, the gain line fit over -1.37 to +0.75%, and the pre_csh copy A minus copy B offset over -211 to +8 nA.
 
 ## Known limits
 
-The csha is a first cut and misses several targets. The gain error row fails at ss, where samples scatter by about 60 nA with the ref_master bus although the line fit is within 0.2%. With the bench-made bus the same bench gave 0.31, 0.28 and 0.44% at tt, ss and ff, so the settling depends on how the bus recovers from the switching kicks of the cells. The noise estimate is about three times the 30 nA row. Most of it comes from the small fold and level-shift devices and from the booster voltage noise, which the 5 pF sensor turns into input current above 1 MHz. The residue offset with mismatch is far above the 25 nA budget, because every bias current on the input node (sink, actuator, clamp and the conveyor current set by the fold balance) enters the held current on one side only. The csha draws well over its power budget, mainly in the loop (conveyor, level shift, fold and loop output bias) and the replica unit. A held value still carries 20 to 60 nA of the previous sample after an opposite full-scale step.
+The rebuilt pre_csh meets both loop margins, starts within the power-up row and holds its error near 0.1 % at tt and ff, but it misses several targets. At ss the held gate falls to 0.2 V at the negative extreme of the swing, where the fold cascode runs out of headroom, and the error reaches 0.20 %. The sample loop crosses over near 5 MHz, not 10 MHz, because poles between 15 and 25 MHz in the regulated input and the sense branch leave too little phase above that. HD3 therefore reaches only -46 to -51 dBc. The same crossover and the 2 kohm damper leave 28 to 31 nA of track noise, most of it booster voltage noise that the 5 pF sensor turns into input current. The cell draws about 108 uA against the 70 uA budget. The lines carry a common mode of -211 to -371 nA, which a receiver must absorb. After the supply ramp the common gate and vsink overshoot by up to 167 and 183 mV at ff.
 
-The rebuilt pre_csh meets both loop margins, starts within the power-up row and holds its error near 0.1% at tt and ff, but it misses several targets. At ss the held gate falls to 0.2 V at the negative extreme of the swing, where the fold cascode runs out of headroom, and the error reaches 0.20%. The sample loop crosses over near 5 MHz, not 10 MHz, because poles between 15 and 25 MHz in the regulated input and the sense branch leave too little phase above that. HD3 therefore reaches only -46 to -51 dBc. The same crossover and the 2 kohm damper leave 28 to 31 nA of track noise, most of it booster voltage noise that the 5 pF sensor turns into input current. The cell draws about 108 uA against the 70 uA budget, mostly in the three units with their sinks and in the conveyors with their static sources, and about 4 uA of it in the start-up detectors and the wider vsink diode. The lines carry a common mode of -211 to -371 nA, which a receiver must absorb. After the supply ramp the common gate and vsink overshoot by up to 167 and 183 mV at ff, when the input and copy sinks leave triode, and the line common mode reaches +4 uA for a few samples before it returns.
-
-The rebuilt csha (commit 5d4a313) settled too slowly and missed its gain by 1 to 5 %, so the converter keeps the first-cut csha (`doc/failures/csha-rebuild-matched-units.md`).
+The rebuilt csha meets its rows and loop margins at the three corners but not the design targets. The gain error is 0.08 to 0.14 % against 0.05 %, and the loop gain of 62 to 64 dB alone accounts for about 0.07 %. The cell draws about 90 to 95 uA against 77 uA. A unit is 60 um2, a fifth of the 300 um2 that the front-end rules set for stage 1, which keeps five units on one gate near an 8 MHz crossover. The residue offset with mismatch is therefore far above the 31 nA budget: eight mismatch samples at tt on a later variant of the cell (commit 850efbd, not adopted) spread it over -1521 to -47 nA, 533 nA at 1 sigma, and the gain over 0.32 % at 1 sigma. The conveyor is class A with a catch diode at the input node, not class AB, because a pfet conveyor would need its gate below ground, so a full-scale step still moves the input node by up to 0.2 V for about 30 ns. Every stage uses the same cell, with no area scaling in stages 2 to 6.
 
 ngspice has no periodic noise analysis, so front_noise is an estimate from .noise at frozen clock states. Its 1 kHz lower limit leaves out drift below that frequency.
