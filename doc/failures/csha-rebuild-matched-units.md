@@ -9,4 +9,4 @@ A csha rebuilt to the front-end rules was simulated and not adopted. It had one 
 | csha_supply_ua | 139 | 144 | 135 | 127 at tt |
 | input node (V) | 0.629 | 0.637 | 0.589 | |
 
-The held gain at ss is low at every input, with the nfet sink units only about 40 mV above saturation, and the step error is the slow loop. The first cut stays in the converter until a csha settles to 0.1 % of a full-scale step in 200 ns. This is the first recorded attempt at the csha rows against the front-end rules, and the figures were made with `signoff sim signoff/adc.toml csha_gain --corner CORNER` on that commit's cells.
+The held gain at ss is low at every input, with the nfet sink units only about 40 mV above saturation, and the step error is the slow loop. The first cut stayed in the converter until a second rebuild, with a continuously tracking holder on smaller units, met the gain and step figures (see the sample/hold document). This is the first recorded attempt at the csha rows against the front-end rules, and the figures were made with `signoff sim signoff/adc.toml csha_gain --corner CORNER` on that commit's cells.
