@@ -1,6 +1,6 @@
 # 7-bit 2 MS/s current-mode pipelined ADC
 
-This IP digitizes a differential sensor current of ±8 µA full scale (1 LSB = 125 nA) at 2 MS/s on SKY130 1.8 V devices (nfet_01v8, pfet_01v8 and cap_mim_m3_1). A cascoded pre-sample/hold feeds seven 1-bit nonrestoring stages without redundancy, the last of them a comparator only. Each stage doubles its held residue in a current sample/hold amplifier (CSHA) whose gain of two is set by device ratios and held on MIM capacitors, and subtracts or adds full scale through reference pairs that the stage decision crosses onto the lines. Each comparator cancels its own offset in the current domain with two Rm-Gm auto-zero loops and no floating capacitor. In auto-zero it takes copy B of its sender together with copy A crossed, so it decides on the copy that the next CSHA samples. The design follows the reference nonrestoring algorithm and the offset-canceled comparator of C.-Y. Wu, C.-C. Chen and J.-J. Cho, "A CMOS Transistor-Only 8-b 4.5-Ms/s Pipelined Analog-to-Digital Converter Using Fully-Differential Current-Mode Circuit Techniques" (Sections II to IV).
+This IP digitizes a differential sensor current of ±8 µA full scale (1 LSB = 125 nA) at 2 MS/s on SKY130 1.8 V devices (nfet_01v8, pfet_01v8 and cap_mim_m3_1). A cascoded pre-sample/hold feeds seven 1-bit nonrestoring stages without redundancy, the last of them a comparator only. Each stage doubles its held residue in a current sample/hold amplifier (CSHA) whose gain of two is the ratio of one holder unit to two identical copy units sampled from its gate, and subtracts or adds full scale through reference pairs that the stage decision crosses onto the lines. Each comparator cancels its own offset in the current domain with two Rm-Gm auto-zero loops and no floating capacitor. In auto-zero it takes copy B of its sender together with copy A crossed, so it decides on the copy that the next CSHA samples. The design follows the reference nonrestoring algorithm and the offset-canceled comparator of C.-Y. Wu, C.-C. Chen and J.-J. Cho, "A CMOS Transistor-Only 8-b 4.5-Ms/s Pipelined Analog-to-Digital Converter Using Fully-Differential Current-Mode Circuit Techniques" (Sections II to IV).
 
 ```
             copy A                 copy A                          copy A
@@ -106,17 +106,17 @@ Each block is one hand-written SPICE subcircuit in `cells/`. The top cell `adc7`
 
 | cell | function | count |
 |---|---|---|
-| pre_csh | cascoded current sample/hold with a regulated input, unity copies A and B | 1 |
-| csha | cascoded current sample/hold amplifier, gain two, regulated sample loop, MIM hold capacitors, copies A and B | 6 |
+| pre_csh | cascoded current sample/hold with a continuously tracking holder on a regulated input, unity copies A and B | 1 |
+| csha | cascoded current sample/hold amplifier, gain two as a ratio of identical units, continuously tracking holder, copies A and B | 6 |
 | ccmp | offset-canceled comparator: Rm1-Gm1, Gm2, Rm3-Gm3, regenerative latch, output latch | 7 |
 | ref_master | bias bus and reference gates from the 8 µA master current | 1 |
 | ref_slave | FS/2 source and FS/2 sink crossed onto a line pair by d | 12 |
-| cmfb | common-mode feedback of a sample/hold cell | 7 |
-| dummy_rx | line pair terminator | 8 |
+| cmfb | common-mode feedback of pre_csh | 1 |
+| dummy_rx | line pair terminator | 7 |
 | phase_gen | buffered phases and their delayed copies | 1 |
 | bit_align | `rtl/bit_align.sv`, aligns the seven decisions into one code | 1 |
 
-The ports are those of the plan, with two additions. cmfb takes an enable (`a b ref out en vdd vss`) so that it does not wind up while its host holds, and dummy_rx is a cell of its own (`ip in en vbn vcn vbp vcp vdd vss`) because pre_csh, every CSHA and stage 7 use one. adc7 names its logic-clock port p1, because that port is the buffered p1 itself. `doc/sample_hold.md` and `doc/ccmp-operating-point.md` describe the sample/hold cells and the comparator.
+The ports are those of the plan, with two additions. cmfb takes an enable (`a b ref out en vdd vss`), which pre_csh ties high, and dummy_rx is a cell of its own (`ip in en vbn vcn vbp vcp vdd vss`) because every CSHA and stage 7 use one. adc7 names its logic-clock port p1, because that port is the buffered p1 itself. `doc/sample_hold.md` and `doc/ccmp-operating-point.md` describe the sample/hold cells and the comparator.
 
 The code of a sample appears on the fifth rising edge of clk_logic after the sampling edge (the fall of phi2). Odd-stage decisions are captured on the rising edge and even-stage decisions on the falling edge, each in the middle of its stable window.
 
