@@ -54,7 +54,7 @@ A start-up kick takes care of this. Two detectors, each a pfet on vbp against a 
 
 The kick node starts at ground with the supply, so the kick is asserted from the first instant, and it ends about 0.25 us after both detectors have fallen. After that every start-up device is off and the detectors draw about 0.6 uA each. The vsink diode carries 4 uA (four stacks of the eighth-sink width), so that vsink recovers within about 1 us from the bump that the copy sinks couple into it when they leave triode. The kick rearms whenever vsink or cm falls below its threshold.
 
-csha has the same two slow gates, vsink on about 20 pF of sink gates and cm on the two input sinks and about 13 pF of MOS capacitance, and carries a copy of the same kick. Its detectors watch an eighth-sink stack on vsink and a W=4.7 L=20 nfet on cm (csha sets cm near 0.74 V at tt, lower than pre_csh), the kick pumps both gates and pulls vbl and vcpl down as in pre_csh, and its vsink diode carries 4 uA (four stacks of a third of a sink finger) for the same reason. In normal operation the detectors are low, the pumps and pull-downs are off and the held value and the loops do not see the kick.
+csha has the same two slow gates, vsink on about 20 pF of sink gates and cm on the two input sinks and about 13 pF of MOS capacitance, and no start-up path yet. From the supply ramp its sink gates reach their level near 9 us and its common mode near 10 us, so the converter gives right codes only from about the 27th sample. A copy of the pre_csh kick released correctly in csha_gain at every corner but slowed the whole-converter transient at tt and ff several times over, as the note on the slow start of the csha sink gates describes.
 
 ## Common mode
 
@@ -169,7 +169,7 @@ The next table gives the rebuilt csha before its start-up kick, schematic, with 
 
 The first-cut csha gave csha_noise_na of 33.1 nA at tt in the same front_noise run, so the input noise is now almost all the first-cut pre_csh. In the like samples the error at full scale is within 0.09 %, and the worst figures come from the 1 uA inputs, where 0.14 % is 2.7 nA. The sample loop crossover also changes with the held current. A dc version of sample_loop with the sender driven to 4 uA per side gave 9.9 MHz and 55 degrees at the high-current end and 4.5 to 5.8 MHz at the low-current end, at tt, and 44 degrees at the high-current end at ss.
 
-With the start-up kick (commit 78a8c63, which the later commits leave unchanged) and the rebuilt pre_csh as sender, csha_gain at tt gives gain_error_pct -0.104 %, gain_error_step_pct -0.083 % and csha_supply_ua 94.9, sample_loop a csha phase margin of 59.7 degrees and cm_loop 59.1 degrees. The README gives the figures of the latest whole sign-off run at every corner.
+The README gives the figures of the cell in the converter, with the rebuilt pre_csh as its sender, from the latest whole sign-off run at every corner.
 
 The next table is the first cut of both cells, with `signoff sim` of each bench on the cells of commit c4c34c2, before the ref_master start-up was reworked and with 15 fF of wire load on every bench line. 
 
