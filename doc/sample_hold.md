@@ -54,7 +54,7 @@ A start-up kick takes care of this. Two detectors, each a pfet on vbp against a 
 
 The kick node starts at ground with the supply, so the kick is asserted from the first instant, and it ends about 0.25 us after both detectors have fallen. After that every start-up device is off and the detectors draw about 0.6 uA each. The vsink diode carries 4 uA (four stacks of the eighth-sink width), so that vsink recovers within about 1 us from the bump that the copy sinks couple into it when they leave triode. The kick rearms whenever vsink or cm falls below its threshold.
 
-csha has the same two slow gates, vsink on about 20 pF of sink gates and cm on the two input sinks and about 13 pF of MOS capacitance, and no start-up path yet. From the supply ramp its sink gates reach their level near 9 us and its common mode near 10 us, so the converter gives right codes only from about the 27th sample. A copy of the pre_csh kick released correctly in csha_gain at every corner but slowed the whole-converter transient at tt and ff several times over, as the note on the slow start of the csha sink gates describes.
+csha has the same two slow gates, vsink on about 20 pF of sink gates and cm on the two input sinks and about 13 pF of MOS capacitance, and no start-up path yet. From the supply ramp its sink gates reach their level near 9 us and its common mode near 10 us, so the converter gives right codes only from about the 26th sample after the ramp. A copy of the pre_csh kick released correctly in csha_gain at every corner but slowed the whole-converter transient at tt and ff several times over, as the note on the slow start of the csha sink gates describes.
 
 ## Common mode
 
@@ -71,7 +71,7 @@ csha has its own sense, because the short copies in cmfb bend away from the long
 | cmfb | a b ref out en vdd vss |
 | dummy_rx | ip in en vbn vcn vbp vcp vdd vss |
 
-A line counts current positive from the sender into the receiver. clk_td, clk_hd and vcp are unused in pre_csh, which takes clk_h only to open its loop in the loop-gain benches and makes its own bias from vbn and vcn. In both sample/hold cells vbp feeds the start-up detectors. clk_hd is unused in csha, which uses clk_h only to keep its input dummy off in hold, and vbn, vcn are unused in dummy_rx. They are kept for the common port order.
+A line counts current positive from the sender into the receiver. clk_td, clk_hd and vcp are unused in pre_csh, which takes clk_h only to open its loop in the loop-gain benches and makes its own bias from vbn and vcn. In pre_csh vbp feeds only the start-up detectors, and in csha only its input dummy. clk_hd is unused in csha, which uses clk_h only to keep its input dummy off in hold, and vbn, vcn are unused in dummy_rx. They are kept for the common port order.
 
 ## Clocking
 
@@ -148,7 +148,7 @@ Three more whole-converter runs were made at tt on the cells of bfffb55, with th
 
 With four mismatch samples at tt, `signoff sim records/records.toml csha_gain --corner tt --samples 4 -j 1` on the rebuilt pre_csh of f3ee46f (before the start-up kick, same core) gave a copy A minus copy B offset (pre_copy_ab_offset_na) of -19.6, +33.2, -33.1 and -38.8 nA, which the front_copy_offset row of that configuration reads as -113 nA at 3 sigma about the mean, against 148 nA in the plan. Four samples give only a rough spread.
 
-The next table gives the rebuilt csha before its start-up kick, schematic, with the first-cut pre_csh as its sender. Each figure is from `signoff sim signoff/adc.toml BENCH --corner CORNER` of the bench named in the first column on the cells of commit 1287636. csha_gain takes its bias bus from ref_master, and sample_loop, cm_loop and front_noise make it from unit diodes.
+The next table gives the rebuilt csha, schematic, with the first-cut pre_csh as its sender. Each figure is from `signoff sim signoff/adc.toml BENCH --corner CORNER` of the bench named in the first column on the cells of commit 1287636. csha_gain takes its bias bus from ref_master, and sample_loop, cm_loop and front_noise make it from unit diodes.
 
 | figure (bench) | tt | ss, 1.7 V, -10 C | ff, 1.9 V, 70 C | limit or target |
 |---|---|---|---|---|
