@@ -165,7 +165,7 @@ The first converter missed its matching, noise, settling and power budgets by wi
    * - R21
      - About 33 pF on vrp with a 40 uS diode gives 0.8 us, so the reference takes 3.8 us to reach 1 %.
      - minor
-     - A vrp leg of about 32 uA.
+     - The rebuilt ref_master drives vrp with a leg of 64 uA (sixteen slave sources), because the pfet diode at gm/Id 5 needs 1.49 V of Vsg at ss and leaves no room for a cascode. It draws about 98 uA in all, against about 32 uA for the first cut.
      - ``power_up`` and ``ref_power_up`` at ss, printing the bus against time.
    * - R22
      - Holder and copy units of different sizes make the gain of two a ratio of unlike devices.
@@ -191,8 +191,8 @@ Reading the first converter's benches and runs found the following faults in the
    * - No comparator bench switched the previous stage's decision between auto-zero and comparison.
      - ``ccmp_dflip`` runs the threshold search with the decision held and switched both ways, and prints the worse shift.
      - Project row ``ccmp_dflip_shift``.
-   * - One ``ccmp_offset`` mismatch seed stalls in the operating point after a reset (seed 4 at ss in the sign-off run of c755002, seed 21 at tt in that of afd9dfc).
-     - Not repaired yet. Taking each operating point from a short transient (``optran``, 1 us) was tried and left the comparator stuck at tt in ``ccmp_offset_known_swapped`` (1747 nA), so it was taken out. ``ccmp_offset`` stays listed in ``signoff/pending``.
+   * - One ``ccmp_offset`` mismatch seed stalls in the operating point after a reset (seed 4 at ss in the sign-off run of c755002, seed 21 at tt in that of afd9dfc, seed 16 at ss in the run of 4a001de).
+     - Partly repaired. The search no longer re-parses the circuit for each test, and every operating point after the first starts from the first one's bias bus, so seed 21 at tt completes. With the rebuilt reference pairs seed 16 at ss stalls in its first operating point instead, which has no bias bus to start from, and ``ccmp_offset`` stays listed in ``signoff/pending``. Taking each operating point from a short transient (``optran``, 1 us) was tried earlier and left the comparator stuck at tt in ``ccmp_offset_known_swapped`` (1747 nA).
      - ``ccmp_offset``, 40 seeds at every corner.
    * - The planted fault ``ccmp_gm1_uncrossed`` opens the auto-zero loop, so ``az_loop`` only showed that a loop that never crosses unity fails.
      - A second fault, ``ccmp_c3_oversized``, keeps the loop crossing unity near 80 MHz and cuts the Rm3-Gm3 margin to 36.9 to 38.3 degrees over the three corners (``signoff sim`` of ``az_loop`` on a patched copy). Leaving out the 50 fF Rm1 node capacitors was tried first and still gave 48.0 to 48.4 degrees, so it is not a planted case.
