@@ -19,34 +19,34 @@ This IP digitizes a differential sensor current of ±8 µA full scale (1 LSB = 1
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), with junction areas and estimated wire loads. The figures come from `signoff run signoff/adc.toml` of commit afd9dfc on 2026-12-21, in a clean clone with an empty HOME. The converter still uses the first-cut pre_csh, csha and reference cells. Rebuilds of all three to the revised front-end rules were simulated and are not in the converter yet, because each broke a row that the first cut meets or missed by more (`doc/failures/pre_csh-rebuild-start-up.md`, `doc/failures/csha-rebuild-matched-units.md`, `doc/failures/ref-rebuild-comparator-speed.md`).
+Every figure below is from the schematic (no block is drawn yet), with junction areas and estimated wire loads. The figures come from `signoff run signoff/adc.toml` of commit aa32c39 on 2026-12-21, in a clean clone with an empty HOME. The converter now uses the rebuilt pre_csh, csha and reference pairs. The rebuilt csha has no start-up path yet: its sink gates and common mode settle about 10 us after the supply ramp, so the whole-converter rows fail on the samples before that, and from about the 26th sample after the ramp every code at tt is within 1 LSB (`doc/failures/csha-sink-gate-start-up.md`).
 
 | row | limit | tt | ss, 1.7 V, -10 C | ff, 1.9 V, 70 C | status |
 |---|---|---|---|---|---|
-| dc_codes: worst code error of 24 DC inputs | at most 1 LSB | 2 | 2 | 5 | not met |
-| tone_tt: SNDR, 937.5 kHz full-scale tone, 32 samples | at least 40 dB | 33.36 | | | not met |
-| power, from the dc_codes transient | at most 1.6 mW | 1.95 | | | not met |
-| power_up: samples until every code is within 1 LSB | at most 10 | 8 | 7 | 9 | met |
-| csha_gain_error | within 0.6 % | +0.21 | +0.56 | +0.62 | not met at ff |
-| front_noise, .noise estimate | at most 30 nA rms | 97.8 | 84.6 | 102.8 | not met |
-| ccmp_offset, 40 seeds, 3 sigma | within 31 nA | -14.0 to +11.5 | -15.2 to +12.8 | -11.3 to +9.6 | not met: seed 21 at tt stalls |
-| ccmp_speed, 62 nA after a 2 FS opposite input | at most 200 ns | 26.2 | 31.8 | 24.0 | met |
-| az_loop_pm, worse of the two loops | at least 45 deg | 53.8 | 53.1 | 54.8 | met |
-| cm_loop_pm | at least 45 deg | 64.7 | 56.5 | 66.2 | met |
-| sample_loop_pm | at least 45 deg | 70.9 | 61.6 | 73.2 | met |
+| dc_codes: worst code error of 24 DC inputs | at most 1 LSB | 28 | 36 | 35 | not met, csha start-up |
+| tone_tt: SNDR, 937.5 kHz full-scale tone, 32 samples | at least 40 dB | 11.61 | | | not met, csha start-up |
+| power, from the dc_codes transient | at most 1.6 mW | 1.42 | | | met |
+| power_up: samples until every code is within 1 LSB | at most 10 | 22 | never within the run | 23 | not met, csha start-up |
+| csha_gain_error | within 0.6 % | -0.093 | -0.138 | -0.078 | met |
+| front_noise, .noise estimate | at most 30 nA rms | 34.0 | 33.5 | 35.8 | not met |
+| ccmp_offset, 40 seeds, 3 sigma | within 31 nA | -17.7 to +15.7 | -18.2 to +16.0 (39 seeds) | -14.2 to +12.4 | not met: seed 16 at ss stalls |
+| ccmp_speed, 62 nA after a 2 FS opposite input | at most 200 ns | 32.4 | 6.6 | 29.1 | met |
+| az_loop_pm, worse of the two loops | at least 45 deg | 53.8 | 53.1 | 54.7 | met |
+| cm_loop_pm | at least 45 deg | 53.5 | 49.2 | 54.0 | met |
+| sample_loop_pm | at least 45 deg | 57.3 | 52.3 | 55.7 | met |
 | model_residue, dnl, inl, sndr, hd2 | | | | | model not built |
 | logic_bench and logic_reset: failures, unknown outputs | 0 | 0, 0 | | | met |
 | logic_setup_slack and logic_hold_slack, slow and fast corners, 5 % derate | at least 0 ns | 194.2, 0.23 | | | met |
 | logic_route: violations after detailed routing | 0 | 0 | | | met |
-| pre_csh_hd3 (project row) | at most -55 dBc | -35.2 | -37.0 | -31.6 | not met |
-| csha_gain_after_step (project row) | within 0.6 % | -0.13 | +0.19 | -0.36 | met |
-| ccmp_offset_known, 40 nA added (project row) | 38 to 42 nA | 41.01 | 40.27 | 40.36 | met |
-| ccmp_offset_known_swapped (project row) | -42 to -38 nA | -41.38 | -40.62 | -41.39 | met |
-| ccmp_dflip_shift: threshold shift when the previous decision switches (project row) | within 20 nA | -2.27 | -1.53 | -2.26 | met |
+| pre_csh_hd3 (project row) | at most -55 dBc | -48.0 | -51.3 | -45.8 | not met |
+| csha_gain_after_step (project row) | within 0.6 % | -0.086 | -0.103 | -0.093 | met |
+| ccmp_offset_known, 40 nA added (project row) | 38 to 42 nA | 40.24 | 39.49 | 41.06 | met |
+| ccmp_offset_known_swapped (project row) | -42 to -38 nA | -41.41 | -41.40 | -40.63 | met |
+| ccmp_dflip_shift: threshold shift when the previous decision switches (project row) | within 20 nA | 1.59 | 2.67 | 1.51 | met |
 
-The whole sign-off run of afd9dfc took 50 minutes of wall time on 8 cores and 375 CPU minutes, which is over the 30 minutes and 150 CPU minutes that CI aims at (see Run time below). All three planted faults were caught. `doc/datasheet.md` shows the code errors and the tone's spectrum at tt, and `doc/monte-carlo-front.md` the front end's spread over mismatch.
+The whole sign-off run of aa32c39 took 54 minutes of wall time on 8 cores and 410 CPU minutes, which is over the 30 minutes and 150 CPU minutes that CI aims at. The seven whole-converter runs and ccmp_offset's 120 runs take most of it, as the run-time table below shows for the decks before and after the changes of the offset search. All three planted faults were caught. `doc/datasheet.md` shows the code errors and the tone's spectrum at tt.
 
-Against the plan's budgets, the same run gives 1.95 mW of power against 1.33 mW (pre_csh 112 uA against 70, each CSHA 127 uA against 77, from csha_gain at tt) and 85 to 103 nA of front noise against the 16 nA target. The stage 1 residue offset and the CSHA 1 gain spread were last measured by `make mc-front` on commit 9c4ef80 (`doc/monte-carlo-front.md`) and have not been run again.
+Against the plan's budgets, the same run gives 1.42 mW of power against 1.33 mW, with csha_gain reading 90.7 uA for one CSHA against 77 uA and the rebuilt pre_csh about 108 uA against 70 uA (`doc/sample_hold.md`). Front noise is 34 nA against the 16 nA target, most of it the booster noise of pre_csh. The csha gain error is 0.08 to 0.14 % against the 0.05 % target. The stage 1 residue offset and the CSHA 1 gain spread have not been measured on the rebuilt cells with `make mc-front`. A variant of the csha (commit 850efbd, not adopted) spread its residue offset by 533 nA at 1 sigma over eight samples at tt, far above the 31 nA budget, because its units are 60 um2 against the 300 um2 of the plan.
 
 The rows that are not met, and the parts of the specification that are not built yet, are listed in `signoff/pending` with their reasons. The design failures met on the way are described in `doc/failures/`, and the reviews of the plan in `doc/design_review.rst`.
 
@@ -87,7 +87,7 @@ Run the Python tests alone, in about 10 seconds, as the quick check:
 
     make test
 
-Set up a fresh machine, run the Python tests and then `signoff run` on every configuration in `signoff/`, in about 50 minutes on 8 cores:
+Set up a fresh machine, run the Python tests and then `signoff run` on every configuration in `signoff/`, in about 55 minutes on 8 cores:
 
     make setup check
 

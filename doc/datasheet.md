@@ -35,14 +35,13 @@ The table of results, with the run that made every figure, is in the README, and
 
 ![Spectrum of a 937.5 kHz tone at typical](plots/tone_spectrum.png)
 
-Both plots were made by `scripts/plot_datasheet.py` from the tt runs of dc_codes and tone in the `signoff run` of commit afd9dfc. The third harmonic of the tone folds to 812.5 kHz, where it stands about 34 dB below the tone.
+Both plots were made by `scripts/plot_datasheet.py` from the tt runs of dc_codes and tone in the `signoff run` of commit aa32c39. The DC errors above 1 LSB are the samples before the CSHAs have started, and about the first half of the tone's 32 samples fall in that time too, so its spectrum shows the start-up more than the distortion of a running converter.
 
 ## Known limitations
 
-- The pre-sample/hold distorts at 937.5 kHz (HD3 of -32 to -37 dBc), which limits the SNDR of a near-Nyquist tone to about 33 dB.
-- Codes are off by up to 2 LSB at tt and ss and up to 5 LSB at ff.
-- The stage 1 residue offset has a spread of 1.3 uA (1 sigma) over mismatch, far above the 31 nA that the DNL needs.
-- Power at typical is 1.95 mW, over the 1.6 mW limit.
-- The comparator's speed, every feedback loop and the power-up count meet their rows. The comparator offset is within its limit on the 119 of its 120 runs that finish, and one mismatch seed stalls. The tables are in the README.
-- The front-end noise estimate is 85 to 103 nA rms, about three times its limit.
-- After the supply ramp the converter needs 7 to 9 samples before every code is right.
+- The CSHAs start slowly. Their sink gates and common mode settle about 10 us after the supply ramp, so codes are wrong by up to 36 LSB for about the first 25 samples, and the power-up, DC and tone rows fail on those samples. From about the 26th sample after the ramp every code of the DC staircase at tt is within 1 LSB.
+- The pre-sample/hold distorts at 937.5 kHz (HD3 of -46 to -51 dBc against the -55 dBc budget).
+- The front-end noise estimate is 33 to 36 nA rms, above its 30 nA limit.
+- The stage 1 residue offset over mismatch has not been measured on the rebuilt cells. A variant of the CSHA with the same 60 um2 units spread it by about 0.5 uA at 1 sigma, far above the 31 nA that the DNL needs.
+- Power at typical is 1.42 mW, within the 1.6 mW limit.
+- The comparator's speed and offset, every feedback loop and the CSHA gain meet their rows. One comparator mismatch seed of 120 stalls in its operating point. The tables are in the README.
