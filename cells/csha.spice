@@ -40,10 +40,12 @@ Xcpd vcpl vcpl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 
 Xcns vcs vbl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xcnd vcs vcs vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* make the sink gate, 1 uA in a third of a sink finger
-Xsks vsink vbl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xskt vsink vsink skm vss sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xskb skm vsink vss vss sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* make the sink gate from a replica stack at 3 uA
+* The 17 sink fingers put about 20 pF on this node, so the replica runs at three times the
+* density current of the bias bus to bring them up within a few microseconds of power-up.
+Xsks vsink vbl vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xskt vsink vsink skm vss sky130_fd_pr__nfet_01v8 w=6 l=14 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xskb skm vsink vss vss sky130_fd_pr__nfet_01v8 w=6 l=14 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * sink the input bias, common mode on the gate
 * 400 um2 for the holder current plus the conveyor current, about 7 uA.
@@ -52,20 +54,25 @@ Xsin xn cm vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=4
 
 * sense the held common mode against the reference
 * The sense copies have the unit length and cascodes on the unit drain voltage, so their sum is a
-* linear measure of the holder currents. A short copy would bend with the square law and move the
-* held common mode on every full-scale sample.
+* linear measure of the holder currents. The difference is integrated on the sink gates.
 Xqsa qsd gp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xqsb qsd gn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xqsc qsm vcpl qsd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xqra qrd ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xqrb qrd ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xqrc cm vcpl qrd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xqrc cmi vcpl qrd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xqmd qsm qsm vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xqmo cm qsm vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xqmo cmi qsm vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* integrate the difference on the sink gates
-Xcmc vss cm vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xcmd vss cm vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* move the sink gates only while clk_s is low
+* In a sample the two holders follow a moving common mode at different speeds, because their gm
+* differs by up to five times, so a correction still moving at the sampling instant leaves a
+* differential error.
+Xcms cmi clk_sb cm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* integrate on its own capacitor through the sample, about 3 pF
+* The held common mode then averages to the reference over the whole period, so a line
+* common mode that arrives with the input is absorbed too.
+Xcmc vss cmi vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * boost at the receiver density, 1 uA in W=1 L=2
 * This puts the input node at the comparator's input voltage, within a few mV at every corner.
@@ -166,8 +173,8 @@ Xsdn cgn clk_sb cgn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 Xrp rpd ref vdd vdd sky130_fd_pr__pfet_01v8 w=5.0 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xrpc rd vcpl rpd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.6 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xrnc rd vcs rnt vss sky130_fd_pr__nfet_01v8 w=2 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xrnt rnt vsink rnb vss sky130_fd_pr__nfet_01v8 w=5.35 l=14 ad=1.5515 as=1.5515 pd=11.28 ps=11.28
-Xrnb rnb vsink vss vss sky130_fd_pr__nfet_01v8 w=5.35 l=14 ad=1.5515 as=1.5515 pd=11.28 ps=11.28
+Xrnt rnt vsink rnb vss sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Xrnb rnb vsink vss vss sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
 Xrf vdd rd ref vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xrfs ref vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xrcap vss rd vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -185,23 +192,23 @@ Xoan2a oadn cgn vdd vdd sky130_fd_pr__pfet_01v8 w=5.0 l=6 ad=1.45 as=1.45 pd=10.
 Xoan2b oadn cgn vdd vdd sky130_fd_pr__pfet_01v8 w=5.0 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xoacn oap vcpl oadn vdd sky130_fd_pr__pfet_01v8 w=40 l=0.6 ad=11.6 as=11.6 pd=80.58 ps=80.58
 Xsacp oap vcs sap vss sky130_fd_pr__nfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xsap1at sap vsink sap1a vss sky130_fd_pr__nfet_01v8 w=5.35 l=14 ad=1.5515 as=1.5515 pd=11.28 ps=11.28
-Xsap1bt sap vsink sap1b vss sky130_fd_pr__nfet_01v8 w=5.35 l=14 ad=1.5515 as=1.5515 pd=11.28 ps=11.28
-Xsap1ab sap1a vsink vss vss sky130_fd_pr__nfet_01v8 w=5.35 l=14 ad=1.5515 as=1.5515 pd=11.28 ps=11.28
-Xsap1bb sap1b vsink vss vss sky130_fd_pr__nfet_01v8 w=5.35 l=14 ad=1.5515 as=1.5515 pd=11.28 ps=11.28
-Xsap2at sap vsink sap2a vss sky130_fd_pr__nfet_01v8 w=5.35 l=14 ad=1.5515 as=1.5515 pd=11.28 ps=11.28
-Xsap2bt sap vsink sap2b vss sky130_fd_pr__nfet_01v8 w=5.35 l=14 ad=1.5515 as=1.5515 pd=11.28 ps=11.28
-Xsap2ab sap2a vsink vss vss sky130_fd_pr__nfet_01v8 w=5.35 l=14 ad=1.5515 as=1.5515 pd=11.28 ps=11.28
-Xsap2bb sap2b vsink vss vss sky130_fd_pr__nfet_01v8 w=5.35 l=14 ad=1.5515 as=1.5515 pd=11.28 ps=11.28
+Xsap1at sap vsink sap1a vss sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Xsap1bt sap vsink sap1b vss sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Xsap1ab sap1a vsink vss vss sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Xsap1bb sap1b vsink vss vss sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Xsap2at sap vsink sap2a vss sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Xsap2bt sap vsink sap2b vss sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Xsap2ab sap2a vsink vss vss sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Xsap2bb sap2b vsink vss vss sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
 Xsacn oan vcs san vss sky130_fd_pr__nfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xsan1at san vsink san1a vss sky130_fd_pr__nfet_01v8 w=5.35 l=14 ad=1.5515 as=1.5515 pd=11.28 ps=11.28
-Xsan1bt san vsink san1b vss sky130_fd_pr__nfet_01v8 w=5.35 l=14 ad=1.5515 as=1.5515 pd=11.28 ps=11.28
-Xsan1ab san1a vsink vss vss sky130_fd_pr__nfet_01v8 w=5.35 l=14 ad=1.5515 as=1.5515 pd=11.28 ps=11.28
-Xsan1bb san1b vsink vss vss sky130_fd_pr__nfet_01v8 w=5.35 l=14 ad=1.5515 as=1.5515 pd=11.28 ps=11.28
-Xsan2at san vsink san2a vss sky130_fd_pr__nfet_01v8 w=5.35 l=14 ad=1.5515 as=1.5515 pd=11.28 ps=11.28
-Xsan2bt san vsink san2b vss sky130_fd_pr__nfet_01v8 w=5.35 l=14 ad=1.5515 as=1.5515 pd=11.28 ps=11.28
-Xsan2ab san2a vsink vss vss sky130_fd_pr__nfet_01v8 w=5.35 l=14 ad=1.5515 as=1.5515 pd=11.28 ps=11.28
-Xsan2bb san2b vsink vss vss sky130_fd_pr__nfet_01v8 w=5.35 l=14 ad=1.5515 as=1.5515 pd=11.28 ps=11.28
+Xsan1at san vsink san1a vss sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Xsan1bt san vsink san1b vss sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Xsan1ab san1a vsink vss vss sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Xsan1bb san1b vsink vss vss sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Xsan2at san vsink san2a vss sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Xsan2bt san vsink san2b vss sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Xsan2ab san2a vsink vss vss sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Xsan2bb san2b vsink vss vss sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * copy B, likewise
 Xobp1a obdp cgp vdd vdd sky130_fd_pr__pfet_01v8 w=5.0 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -215,21 +222,21 @@ Xobn2a obdn cgn vdd vdd sky130_fd_pr__pfet_01v8 w=5.0 l=6 ad=1.45 as=1.45 pd=10.
 Xobn2b obdn cgn vdd vdd sky130_fd_pr__pfet_01v8 w=5.0 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xobcn obp vcpl obdn vdd sky130_fd_pr__pfet_01v8 w=40 l=0.6 ad=11.6 as=11.6 pd=80.58 ps=80.58
 Xsbcp obp vcs sbp vss sky130_fd_pr__nfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xsbp1at sbp vsink sbp1a vss sky130_fd_pr__nfet_01v8 w=5.35 l=14 ad=1.5515 as=1.5515 pd=11.28 ps=11.28
-Xsbp1bt sbp vsink sbp1b vss sky130_fd_pr__nfet_01v8 w=5.35 l=14 ad=1.5515 as=1.5515 pd=11.28 ps=11.28
-Xsbp1ab sbp1a vsink vss vss sky130_fd_pr__nfet_01v8 w=5.35 l=14 ad=1.5515 as=1.5515 pd=11.28 ps=11.28
-Xsbp1bb sbp1b vsink vss vss sky130_fd_pr__nfet_01v8 w=5.35 l=14 ad=1.5515 as=1.5515 pd=11.28 ps=11.28
-Xsbp2at sbp vsink sbp2a vss sky130_fd_pr__nfet_01v8 w=5.35 l=14 ad=1.5515 as=1.5515 pd=11.28 ps=11.28
-Xsbp2bt sbp vsink sbp2b vss sky130_fd_pr__nfet_01v8 w=5.35 l=14 ad=1.5515 as=1.5515 pd=11.28 ps=11.28
-Xsbp2ab sbp2a vsink vss vss sky130_fd_pr__nfet_01v8 w=5.35 l=14 ad=1.5515 as=1.5515 pd=11.28 ps=11.28
-Xsbp2bb sbp2b vsink vss vss sky130_fd_pr__nfet_01v8 w=5.35 l=14 ad=1.5515 as=1.5515 pd=11.28 ps=11.28
+Xsbp1at sbp vsink sbp1a vss sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Xsbp1bt sbp vsink sbp1b vss sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Xsbp1ab sbp1a vsink vss vss sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Xsbp1bb sbp1b vsink vss vss sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Xsbp2at sbp vsink sbp2a vss sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Xsbp2bt sbp vsink sbp2b vss sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Xsbp2ab sbp2a vsink vss vss sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Xsbp2bb sbp2b vsink vss vss sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
 Xsbcn obn vcs sbn vss sky130_fd_pr__nfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xsbn1at sbn vsink sbn1a vss sky130_fd_pr__nfet_01v8 w=5.35 l=14 ad=1.5515 as=1.5515 pd=11.28 ps=11.28
-Xsbn1bt sbn vsink sbn1b vss sky130_fd_pr__nfet_01v8 w=5.35 l=14 ad=1.5515 as=1.5515 pd=11.28 ps=11.28
-Xsbn1ab sbn1a vsink vss vss sky130_fd_pr__nfet_01v8 w=5.35 l=14 ad=1.5515 as=1.5515 pd=11.28 ps=11.28
-Xsbn1bb sbn1b vsink vss vss sky130_fd_pr__nfet_01v8 w=5.35 l=14 ad=1.5515 as=1.5515 pd=11.28 ps=11.28
-Xsbn2at sbn vsink sbn2a vss sky130_fd_pr__nfet_01v8 w=5.35 l=14 ad=1.5515 as=1.5515 pd=11.28 ps=11.28
-Xsbn2bt sbn vsink sbn2b vss sky130_fd_pr__nfet_01v8 w=5.35 l=14 ad=1.5515 as=1.5515 pd=11.28 ps=11.28
-Xsbn2ab sbn2a vsink vss vss sky130_fd_pr__nfet_01v8 w=5.35 l=14 ad=1.5515 as=1.5515 pd=11.28 ps=11.28
-Xsbn2bb sbn2b vsink vss vss sky130_fd_pr__nfet_01v8 w=5.35 l=14 ad=1.5515 as=1.5515 pd=11.28 ps=11.28
+Xsbn1at sbn vsink sbn1a vss sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Xsbn1bt sbn vsink sbn1b vss sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Xsbn1ab sbn1a vsink vss vss sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Xsbn1bb sbn1b vsink vss vss sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Xsbn2at sbn vsink sbn2a vss sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Xsbn2bt sbn vsink sbn2b vss sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Xsbn2ab sbn2a vsink vss vss sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Xsbn2bb sbn2b vsink vss vss sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
 .ends csha
