@@ -41,8 +41,8 @@ Xcns vcs vbl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=
 Xcnd vcs vcs vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * make the sink gate from a replica stack at 3 uA
-* The 17 sink fingers put about 20 pF on this node, so the replica runs at three times the
-* density current of the bias bus to bring them up within a few microseconds of power-up.
+* The 17 sink fingers put about 25 pF on this node, so the replica runs at three times the
+* current of the bias bus. They are then up about 6 us after the bus at power-up.
 Xsks vsink vbl vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xskt vsink vsink skm vss sky130_fd_pr__nfet_01v8 w=6 l=14 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xskb skm vsink vss vss sky130_fd_pr__nfet_01v8 w=6 l=14 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -145,7 +145,7 @@ Xclp ap loop gp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 Xcln an loop gn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * hold, one unit each, always on the input node
-* A unit is two W=5 L=6 fingers at about 3 uA each, so the common-mode replica is one finger of
+* A unit is two W=5 L=6 fingers at about 3.4 uA each, so the common-mode replica is one finger of
 * the same geometry. Five units of 60 um2 on a gate keep the sample loop near 8 MHz.
 Xhp1 hdp gp vdd vdd sky130_fd_pr__pfet_01v8 w=5.0 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xhp2 hdp gp vdd vdd sky130_fd_pr__pfet_01v8 w=5.0 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -180,7 +180,7 @@ Xrfs ref vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=
 Xrcap vss rd vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * copy A, two units each, crossed
-* Each sink finger is two 5.35/14 devices in series on a cascode.
+* Each sink finger is two 7/14 devices in series on a cascode.
 Xoap1a oadp cgp vdd vdd sky130_fd_pr__pfet_01v8 w=5.0 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xoap1b oadp cgp vdd vdd sky130_fd_pr__pfet_01v8 w=5.0 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xoap2a oadp cgp vdd vdd sky130_fd_pr__pfet_01v8 w=5.0 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58

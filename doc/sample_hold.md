@@ -16,7 +16,7 @@ Each side of the csha has an input node that a booster nfet and a conveyor hold 
 
 The input line reaches the node only from the rise of clk_s to the fall of clk_sd, and in hold the holder returns to its bias current. The copy gates join the holder gate while clk_s is high and are sampled at its fall. In hold a pfet stand-in of about the same gate capacitance takes their place, so the loop sees one load in both phases. The loop is opened only between the fall of clk_s and the fall of clk_sd. sample_loop and cm_loop break it in that state.
 
-A unit is two W=5 L=6 pfet fingers at about 3.4 uA each, 60 um2 in all. Copy A and copy B are two units each, crossed onto the lines as in pre_csh, so the gain of two is the ratio of identical units on one gate. Copy B serves only the comparator's auto-zero. Each copy has a sink of two units, and each sink finger is two W=5.35 L=14 nfets in series on a cascode. All sink gates come from one replica stack.
+A unit is two W=5 L=6 pfet fingers at about 3.4 uA each, 60 um2 in all. Copy A and copy B are two units each, crossed onto the lines as in pre_csh, so the gain of two is the ratio of identical units on one gate. Copy B serves only the comparator's auto-zero. Each copy has a sink of two units, and each sink finger is two W=7 L=14 nfets in series on a cascode. All sink gates come from one replica stack at 3 uA.
 
 The conveyor is class A. When a sample raises the input current by more than the conveyor current, a catch diode at the input node takes the excess within about 0.2 V, and four times a copy of its current slews the holder gate up, up to about 15 uA. When the input current falls, the sense diode current rises without limit and the fold pulls the gate down. An overflow pfet passes the static excess to the loop output while the sense diode is cut off.
 
@@ -24,7 +24,7 @@ The conveyor is class A. When a sample raises the input current by more than the
 
 cmfb sums the currents of two small copies (1/16 of an output unit) of the held gates and compares them with two copies of a reference gate. The reference is the gate of a replica output unit in each host, a pfet copy loaded by an nfet sink of the output geometry, so the held common mode matches the output sinks at every corner. The difference is integrated on a MOS capacitor and drives two actuator sinks on the input nodes, each limited to about 8 uA. While the enable is low, cmfb senses the reference instead of the held gates and disconnects its capacitor, which keeps it from winding up during hold. This is how pre_csh uses it.
 
-csha has its own sense, because the holder gates are valid in both phases and the short copies in cmfb bend away from the long units on every full-scale sample. Two W=1 L=6 copies of the holder gates, cascoded at the unit drain voltage, are compared with two copies of a reference gate, and the difference is integrated on the gates of the two input sinks (W=20 L=20). The reference is the gate at which one unit finger carries the current of one sink finger, made by a replica that a follower closes.
+csha has its own sense, because the holder gates are valid in both phases and the short copies in cmfb bend away from the long units on every full-scale sample. Two W=1 L=6 copies of the holder gates, cascoded at the unit drain voltage, are compared with two copies of a reference gate, and the difference is integrated on a MOS capacitor of about 3 pF in both phases. The gates of the two input sinks (W=20 L=20) follow that capacitor only while clk_s is low and hold their voltage through the sample. A correction that moved during a sample would leave a differential error, because the two holders follow it at different speeds. The held common mode then averages to the reference over the whole period, so a line common mode that arrives with the input is absorbed as well. The reference is the gate at which one unit finger carries the current of one sink finger, made by a replica that a follower closes.
 
 ## Ports
 
@@ -45,7 +45,7 @@ A line counts current positive from the sender into the receiver. clk_hd is unus
 | input on the input node | clk_t or clk_td high | clk_s or clk_sd high |
 | holders on the input node | clk_t or clk_td high | always |
 | sampling instant | fall of clk_t | fall of clk_s, copy gates only |
-| common mode corrected | clk_td high (cmfb) | always (own sense) |
+| common mode corrected | clk_td high (cmfb) | sensed always, sink gates move while clk_s is low |
 | loop outputs parked | clk_h high | never |
 | input on the internal dummy | clk_t and clk_td low | clk_s, clk_sd and clk_h low |
 
@@ -69,26 +69,40 @@ In csha_gain each input value x is applied as x, x, then -8 uA times the sign of
 
 ## Results
 
-The table gives the rebuilt csha, schematic, with the first-cut pre_csh as its sender. Each figure is from `signoff sim signoff/adc.toml BENCH --corner CORNER` of the bench named in the first column on the cells of commit 1287636. csha_gain takes its bias bus from ref_master, and sample_loop, cm_loop and front_noise make it from unit diodes.
+The table gives the rebuilt csha, schematic, with the first-cut pre_csh as its sender. Each figure is from `signoff sim signoff/adc.toml BENCH --corner CORNER` of the bench named in the first column on the cells of commit 850efbd. csha_gain takes its bias bus from ref_master, and sample_loop, cm_loop and front_noise make it from unit diodes.
 
 | figure (bench) | tt | ss, 1.7 V, -10 C | ff, 1.9 V, 70 C | limit or target |
 |---|---|---|---|---|
-| gain_error_pct, % (csha_gain) | -0.138 | -0.135 | -0.088 | within 0.6, target 0.05 |
-| gain_error_step_pct, % (csha_gain) | +0.145 | +0.139 | +0.046 | within 0.6, target 0.1 |
-| gain_error_fit_pct, % (csha_gain) | +0.048 | +0.047 | +0.010 | |
-| gain_error_offset_na, nA (csha_gain) | +2.3 | +2.5 | -1.3 | |
-| copy B, gain_error_b_pct and gain_error_step_b_pct, % (csha_gain) | -0.142, +0.154 | -0.148, +0.180 | -0.092, +0.045 | as copy A |
-| csha_supply_ua, uA (csha_gain) | 88.8 | 88.8 | 86.9 | 77 |
+| gain_error_pct, % (csha_gain) | -0.075 | -0.116 | -0.065 | within 0.6, target 0.05 |
+| gain_error_step_pct, % (csha_gain) | -0.054 | -0.094 | -0.047 | within 0.6, target 0.1 |
+| gain_error_fit_pct, % (csha_gain) | -0.067 | -0.101 | -0.044 | |
+| gain_error_offset_na, nA (csha_gain) | -0.4 | +0.4 | -0.3 | |
+| gain_error_b_pct, % (csha_gain) | -0.078 | -0.290 | -0.067 | as copy A |
+| gain_error_step_b_pct, % (csha_gain) | -0.218 | -0.217 | -0.047 | as copy A |
+| csha_supply_ua, uA (csha_gain) | 88.6 | 87.8 | 89.7 | 77 |
 | csha_input_node_v, V (csha_gain) | 0.687 | 0.725 | 0.641 | 0.65 to 1.0, comparator within 50 mV |
-| csha_pm_deg, degrees (sample_loop) | 59.8 | 53.7 | 59.7 | at least 45 |
-| csha_gm_db, dB (sample_loop) | 9.6 | 8.0 | 9.8 | |
-| sample loop crossover, MHz (sample_loop) | 7.8 | 8.8 | 7.2 | |
-| sample loop gain at 1 kHz, dB (sample_loop) | 63.0 | 61.9 | 64.2 | |
-| csha_cm_pm_deg, degrees (cm_loop) | 57.9 | 48.7 | 58.9 | at least 45 |
-| csha_noise_na, nA rms (front_noise) | 20.2 | 21.1 | 19.6 | |
-| input_noise_na, nA rms (front_noise) | 94.2 | 79.9 | 99.8 | at most 30 |
+| csha_pm_deg, degrees (sample_loop) | 59.7 | 53.7 | 59.5 | at least 45 |
+| csha_gm_db, dB (sample_loop) | 9.5 | 8.0 | 9.8 | |
+| sample loop crossover, MHz (sample_loop) | 7.9 | 8.8 | 7.3 | |
+| sample loop gain at 1 kHz, dB (sample_loop) | 63.0 | 61.9 | 64.3 | |
+| csha_cm_pm_deg, degrees (cm_loop) | 59.2 | 49.3 | 59.2 | at least 45 |
+| csha_noise_na, nA rms (front_noise) | 87.7 | 121.0 | 58.0 | |
+| input_noise_na, nA rms (front_noise) | 127.1 | 143.4 | 113.8 | at most 30 |
 
-The first-cut csha gave csha_noise_na of 33.1 nA at tt in the same front_noise run, so the input noise is now almost all the first-cut pre_csh. In the like samples the error at full scale is within 0.09 %, and the worst figures come from the 1 uA inputs, where 0.14 % is 2.7 nA. The sample loop crossover also changes with the held current. A dc version of sample_loop with the sender driven to 4 uA per side gave 9.9 MHz and 55 degrees at the high-current end and 4.5 to 5.8 MHz at the low-current end, at tt, and 44 degrees at the high-current end at ss.
+The csha_noise_na of this commit is not the noise of the cell. front_noise freezes csha 1 in its sample state, where the switch to the sink gates is open, and .noise then finds a floating node behind an off switch. With that switch held on, the same run gave 20.2 nA at tt, the value of commit 1287636. In operation the sink gates hold a sampled voltage through the sample, which moves both sides together.
+
+Commit 1287636, with the sink gates on the common-mode integrator in both phases and a 1 uA sink gate replica, gave the figures below on the same benches. Its copy B matched copy A within 0.02 %, but the common mode moved during each sample and raised the gain error.
+
+| figure (bench), commit 1287636 | tt | ss, 1.7 V, -10 C | ff, 1.9 V, 70 C |
+|---|---|---|---|
+| gain_error_pct, % (csha_gain) | -0.138 | -0.135 | -0.088 |
+| gain_error_step_pct, % (csha_gain) | +0.145 | +0.139 | +0.046 |
+| gain_error_b_pct and gain_error_step_b_pct, % (csha_gain) | -0.142, +0.154 | -0.148, +0.180 | -0.092, +0.045 |
+| csha_supply_ua, uA (csha_gain) | 88.8 | 88.8 | 86.9 |
+| csha_pm_deg and csha_cm_pm_deg, degrees (sample_loop, cm_loop) | 59.8, 57.9 | 53.7, 48.7 | 59.7, 58.9 |
+| csha_noise_na, nA rms (front_noise) | 20.2 | 21.1 | 19.6 |
+
+The first-cut csha gave csha_noise_na of 33.1 nA at tt in the same front_noise run, so the input noise is almost all the first-cut pre_csh. The sample loop crossover changes with the held current. A dc version of sample_loop with the sender driven to 4 uA per side gave 9.9 MHz and 55 degrees at the high-current end and 4.5 to 5.8 MHz at the low-current end at tt, and 44 degrees at the high-current end at ss, on the cells of commit 1287636.
 
 The next table is the first cut of both cells, with `signoff sim` of each bench on the cells of commit c4c34c2, before the ref_master start-up was reworked and with 15 fF of wire load on every bench line. The README gives the figures of the latest whole sign-off run.
 
@@ -108,11 +122,11 @@ With five mismatch samples at tt (bench-made bias bus, first-cut cells) the csha
 
 ## Known limits
 
-The rebuilt csha meets its rows and loop margins at the three corners but not the design targets. The gain error is 0.09 to 0.14 % against 0.05 %, and the error after an opposite full-scale sample is 0.14 % at tt and ss against 0.1 %. The loop gain of 62 to 64 dB alone accounts for about 0.07 %. The cell draws 87 to 89 uA against 77 uA. The units carry about 6.9 uA at tt, because the first-cut pre_csh sends a line common mode near +0.9 uA, and the held current falls to about 1.9 uA at the low end of the swing. Sink settings that left the units near 5 uA cut the holder off at full scale, with gain errors of 1.6 to 2.3 % at tt.
+The rebuilt csha meets its rows and loop margins at the three corners, and the error after an opposite full-scale sample meets the 0.1 % target. The gain error is 0.065 to 0.116 % against the 0.05 % target, most of it a low line fit, and the loop gain of 62 to 64 dB alone accounts for about 0.07 %. Copy B reads up to 0.17 % below copy A in this bench, at ss and after opposite steps. Its lines end on a dummy receiver, whose node the line common mode of each sample pulls down. In the converter copy B drives a comparator input instead, which this bench does not model. The cell draws 88 to 90 uA against 77 uA. The units carry about 6.9 uA at tt, because the first-cut pre_csh sends a line common mode near +0.9 uA, and the held current falls to about 1.9 uA at the low end of the swing. Sink settings that left the units near 5 uA cut the holder off at full scale, with gain errors of 1.6 to 2.3 % at tt.
 
-A unit is 60 um2, a quarter of the plan's stage 1 unit, which keeps five units on one gate near an 8 MHz crossover. The residue offset with mismatch is therefore expected above the 31 nA budget, and only the mismatch run below measures it. The conveyor is class A with a catch diode at the input node, so a full-scale step still moves the input node by up to 0.2 V for about 30 ns.
+A unit is 60 um2, a quarter of the plan's stage 1 unit, which keeps five units on one gate near an 8 MHz crossover. The residue offset with mismatch is therefore expected above the 31 nA budget. The conveyor is class A with a catch diode at the input node, so a full-scale step still moves the input node by up to 0.2 V for about 30 ns.
 
-The cell starts slowly. All sink gates, about 20 pF, come from a 1 uA replica diode, and the common-mode node carries 13 pF, so the common mode settles several microseconds after the bias bus. Faster starts were simulated and not adopted, as described in the note on the slow start of the sink gates. The power-up row of the converter has not been run with this cell.
+The cell starts slowly. From a 1 us supply ramp in the csha_gain deck at tt, the bias bus was up at 2.3 us, the sink gates at about 9 us and the common mode of the csha under test at about 10 us, and the loading csha settled about 2 us later. The power-up row of the converter has not been run with this cell.
 
 The first-cut pre_csh misses several targets. Its noise is about three times the 30 nA row, mostly from the small fold and level-shift devices and from the booster voltage noise, which the 5 pF sensor turns into input current above 1 MHz. Its tracking is too slow for the 937.5 kHz tone, and the lag depends on the holder gm, which limits HD3. It draws well over its power budget, mainly in the loop and the replica unit.
 
