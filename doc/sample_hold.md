@@ -124,7 +124,7 @@ With five mismatch samples at tt (bench-made bias bus, first-cut cells) the csha
 
 The rebuilt csha meets its rows and loop margins at the three corners, and the error after an opposite full-scale sample meets the 0.1 % target. The gain error is 0.065 to 0.116 % against the 0.05 % target, most of it a low line fit, and the loop gain of 62 to 64 dB alone accounts for about 0.07 %. Copy B reads up to 0.17 % below copy A in this bench, at ss and after opposite steps. Its lines end on a dummy receiver, whose node the line common mode of each sample pulls down. In the converter copy B drives a comparator input instead, which this bench does not model. The cell draws 88 to 90 uA against 77 uA. The units carry about 6.9 uA at tt, because the first-cut pre_csh sends a line common mode near +0.9 uA, and the held current falls to about 1.9 uA at the low end of the swing. Sink settings that left the units near 5 uA cut the holder off at full scale, with gain errors of 1.6 to 2.3 % at tt.
 
-A unit is 60 um2, a quarter of the plan's stage 1 unit, which keeps five units on one gate near an 8 MHz crossover. The residue offset with mismatch is therefore expected above the 31 nA budget. The conveyor is class A with a catch diode at the input node, so a full-scale step still moves the input node by up to 0.2 V for about 30 ns.
+A unit is 60 um2, a quarter of the plan's stage 1 unit, which keeps five units on one gate near an 8 MHz crossover. The residue offset with mismatch is therefore expected above the 31 nA budget. The conveyor is class A with a catch diode at the input node, so a full-scale step still moves the input node by up to 0.2 V for about 50 ns.
 
 The cell starts slowly. From a 1 us supply ramp in the csha_gain deck at tt, the bias bus was up at 2.3 us, the sink gates at about 9 us and the common mode of the csha under test at about 10 us, and the loading csha settled about 2 us later. The power-up row of the converter has not been run with this cell.
 
