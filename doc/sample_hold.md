@@ -102,6 +102,18 @@ Commit 1287636, with the sink gates on the common-mode integrator in both phases
 | csha_pm_deg and csha_cm_pm_deg, degrees (sample_loop, cm_loop) | 59.8, 57.9 | 53.7, 48.7 | 59.7, 58.9 |
 | csha_noise_na, nA rms (front_noise) | 20.2 | 21.1 | 19.6 |
 
+With eight mismatch samples at tt, `signoff sim records/records.toml csha_gain --corner tt --samples 8 -j 2` on the cells of commit 850efbd gave the following, with the first-cut pre_csh as sender and mismatched as well.
+
+| figure (csha_gain, 8 samples, tt) | range | sigma | budget |
+|---|---|---|---|
+| gain_error_offset_na, residue offset | -1521 to -47 nA | 533 nA | 31 nA |
+| gain_error_fit_pct, gain | -0.57 to +0.38 % | 0.32 % | 0.1 % |
+| gain_error_pct | -9.3 to +4.4 % | 4.2 % | within 0.6 % |
+| gain_error_step_pct | -5.8 to +1.3 % | 3.2 % | within 0.6 % |
+| csha_supply_ua | 81 to 94 uA | 4.2 uA | |
+
+Every sample moved the offset the same way, and the worst gain errors come from the 1 uA inputs, where a microampere of offset dominates. The offset comes from the currents that the small loop devices set on each input node (the 2 uA static source, the sense diode and fold balance, and the catch diode), which the held current takes up on one side only, and from units of 60 um2. The step errors of several percent suggest that a mismatched sender and loop move the low end of the held current close to cut-off. Eight samples give only a rough spread.
+
 The first-cut csha gave csha_noise_na of 33.1 nA at tt in the same front_noise run, so the input noise is almost all the first-cut pre_csh. The sample loop crossover changes with the held current. A dc version of sample_loop with the sender driven to 4 uA per side gave 9.9 MHz and 55 degrees at the high-current end and 4.5 to 5.8 MHz at the low-current end at tt, and 44 degrees at the high-current end at ss, on the cells of commit 1287636.
 
 The next table is the first cut of both cells, with `signoff sim` of each bench on the cells of commit c4c34c2, before the ref_master start-up was reworked and with 15 fF of wire load on every bench line. The README gives the figures of the latest whole sign-off run.
@@ -124,7 +136,7 @@ With five mismatch samples at tt (bench-made bias bus, first-cut cells) the csha
 
 The rebuilt csha meets its rows and loop margins at the three corners, and the error after an opposite full-scale sample meets the 0.1 % target. The gain error is 0.065 to 0.116 % against the 0.05 % target, most of it a low line fit, and the loop gain of 62 to 64 dB alone accounts for about 0.07 %. Copy B reads up to 0.17 % below copy A in this bench, at ss and after opposite steps. Its lines end on a dummy receiver, whose node the line common mode of each sample pulls down. In the converter copy B drives a comparator input instead, which this bench does not model. The cell draws 88 to 90 uA against 77 uA. The units carry about 6.9 uA at tt, because the first-cut pre_csh sends a line common mode near +0.9 uA, and the held current falls to about 1.9 uA at the low end of the swing. Sink settings that left the units near 5 uA cut the holder off at full scale, with gain errors of 1.6 to 2.3 % at tt.
 
-A unit is 60 um2, a quarter of the plan's stage 1 unit, which keeps five units on one gate near an 8 MHz crossover. The residue offset with mismatch is therefore expected above the 31 nA budget. The conveyor is class A with a catch diode at the input node, so a full-scale step still moves the input node by up to 0.2 V for about 50 ns.
+A unit is 60 um2, a quarter of the plan's stage 1 unit, which keeps five units on one gate near an 8 MHz crossover. The residue offset with mismatch is far above the 31 nA budget (533 nA at 1 sigma over eight samples). The conveyor is class A with a catch diode at the input node, so a full-scale step still moves the input node by up to 0.2 V for about 50 ns.
 
 The cell starts slowly. From a 1 us supply ramp in the csha_gain deck at tt, the bias bus was up at 2.3 us, the sink gates at about 9 us and the common mode of the csha under test at about 10 us, and the loading csha settled about 2 us later. The power-up row of the converter has not been run with this cell.
 
