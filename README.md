@@ -29,7 +29,7 @@ Every figure below is from the schematic (no block is drawn yet), with junction 
 | power_up: samples until every code is within 1 LSB | at most 10 | 22 | never within the run | 23 | not met, csha start-up |
 | csha_gain_error | within 0.6 % | -0.093 | -0.138 | -0.078 | met |
 | front_noise, .noise estimate | at most 30 nA rms | 34.0 | 33.5 | 35.8 | not met |
-| ccmp_offset, 40 seeds, 3 sigma | within 31 nA | -17.7 to +15.7 | -18.2 to +16.0 (39 seeds) | -14.2 to +12.4 | not met: seed 16 at ss stalls |
+| ccmp_offset, 40 seeds, 3 sigma | within 31 nA | -17.9 to +15.9 | -18.4 to +16.3 (39 seeds) | -14.4 to +12.5 | not met: seed 16 at ss stalls |
 | ccmp_speed, 62 nA after a 2 FS opposite input | at most 200 ns | 32.4 | 6.6 | 29.1 | met |
 | az_loop_pm, worse of the two loops | at least 45 deg | 53.8 | 53.1 | 54.7 | met |
 | cm_loop_pm | at least 45 deg | 53.5 | 49.2 | 54.0 | met |
@@ -44,7 +44,7 @@ Every figure below is from the schematic (no block is drawn yet), with junction 
 | ccmp_offset_known_swapped (project row) | -42 to -38 nA | -41.41 | -41.40 | -40.63 | met |
 | ccmp_dflip_shift: threshold shift when the previous decision switches (project row) | within 20 nA | 1.59 | 2.67 | 1.51 | met |
 
-The whole sign-off run of aa32c39 took 54 minutes of wall time on 8 cores and 410 CPU minutes, which is over the 30 minutes and 150 CPU minutes that CI aims at. The seven whole-converter runs and ccmp_offset's 120 runs take most of it, as the run-time table below shows for the decks before and after the changes of the offset search. All three planted faults were caught. `doc/datasheet.md` shows the code errors and the tone's spectrum at tt.
+The whole sign-off run of aa32c39 took 54 minutes of wall time on 8 cores and 410 CPU minutes, which is over the 30 minutes and 150 CPU minutes that CI aims at. The seven whole-converter runs and ccmp_offset's 120 runs take most of it, as the run-time table below shows for the decks before and after the changes of the offset search. All three planted faults were caught. The ccmp_offset row gives no value because one run stalls, so its columns are the mean plus and minus three sample standard deviations of the other runs, computed from their logs. `doc/datasheet.md` shows the code errors and the tone's spectrum at tt.
 
 Against the plan's budgets, the same run gives 1.42 mW of power against 1.33 mW, with csha_gain reading 90.7 uA for one CSHA against 77 uA and the rebuilt pre_csh about 108 uA against 70 uA (`doc/sample_hold.md`). Front noise is 34 nA against the 16 nA target, most of it the booster noise of pre_csh. The csha gain error is 0.08 to 0.14 % against the 0.05 % target. The stage 1 residue offset and the CSHA 1 gain spread have not been measured on the rebuilt cells with `make mc-front`. A variant of the csha (commit 850efbd, not adopted) spread its residue offset by 533 nA at 1 sigma over eight samples at tt, far above the 31 nA budget, because its units are 60 um2 against the 300 um2 of the plan.
 
