@@ -68,7 +68,7 @@ echo "comparison window opens at $&window_start s"
 * Moving the fall of phi1 moves the strobe and the end of the compare window together.
 * A run whose metered input is not 62 nA within 10 % voids the figure.
 * The strobe is never tried before the window has opened for 2 ns.
-let short = window_start - 749.5n + 2n
+let short = window_start - compare_start + 2n
 let long = 224n
 let long_time = 0
 let long_seen = 0
@@ -89,7 +89,7 @@ repeat 9
     alterparam sig_prev = $&value
 
     * cancel the sender's error over this comparison window
-    let window_end = 749.5n + width
+    let window_end = compare_start + width
     if side = 0
       setplot $zero_run_0
     else

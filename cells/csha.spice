@@ -40,10 +40,60 @@ Xcpd vcpl vcpl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 
 Xcns vcs vbl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xcnd vcs vcs vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* make the sink gate, 1 uA in a third of a sink finger
-Xsks vsink vbl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xskt vsink vsink skm vss sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xskb skm vsink vss vss sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* make the sink gate, four stacks of a third of a sink finger at 1 uA each
+* Four stacks let the gate finish the last 60 to 100 mV after the start-up pump within about
+* 1 us, and recover as fast from the bump that the copy sinks couple in when they leave triode.
+Xsks0 vsink vbl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsks1 vsink vbl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsks2 vsink vbl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsks3 vsink vbl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xskt0 vsink vsink skm vss sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xskb0 skm vsink vss vss sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xskt1 vsink vsink skm vss sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xskb1 skm vsink vss vss sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xskt2 vsink vsink skm vss sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xskb2 skm vsink vss vss sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xskt3 vsink vsink skm vss sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xskb3 skm vsink vss vss sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* detect a low sink gate or common gate
+* Each detector pulls its node high below about 60 % of the final current. Its pull-up comes
+* from vbp, which ref_master sets up during the supply ramp, before any of these gates moves.
+Xdsp ba vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=2 ad=0.261 as=0.261 pd=2.38 ps=2.38
+Xdst ba vsink dsm vss sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdsb dsm vsink vss vss sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdcp bc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=2 ad=0.261 as=0.261 pd=2.38 ps=2.38
+Xdcn bc cm vss vss sky130_fd_pr__nfet_01v8 w=4.7 l=20 ad=1.363 as=1.363 pd=9.98 ps=9.98
+
+* hold the kick about 0.25 us after both gates are up
+* kickn starts at ground with the supply, so the kick is asserted from the first instant.
+Xkla kl1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xklb kl2 ba kl1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xklc kickn bc kl2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xkld kickn ba vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xkle kickn bc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xklf vss kickn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xkip kick kickn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xkin kick kickn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* pull the long pfet gate and the pfet cascode gate down during the kick
+* Both gates ride up with the supply and their own diodes discharge them with 1 uA. The nfet
+* diode stops vbl near one threshold, close to its final value. It returns to kickn, which sits
+* at ground during the kick and at the supply after it, where the diode has no gate drive. The
+* small latch devices limit its current during the ramp. An inverter with a W=2 nfet in its
+* place took 2.8 times the Newton iterations over the converter's first 3.5 us.
+Xkbd vbl vbl kickn vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xkcp vcpl kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* pump the sink gate and the common gate while they are low
+* Each pump is a plain pfet of 10 to 25 uA, switched by the inverted detector, so the pumps put
+* no load on vbp.
+Xpai pan ba vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpan pan ba vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpvs vsink pan vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpci pcn bc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpcn pcn bc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpcs cm pcn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * sink the input bias, common mode on the gate
 * 400 um2 for the holder current plus the conveyor current, about 7 uA.

@@ -200,3 +200,6 @@ Reading the first converter's benches and runs found the following faults in the
    * - The tests shifted the latency only one period late, and no test gave a post script a missing record.
      - One-period shifts both ways, and a missing record for each post script.
      - ``tests/test_adcmeas.py``.
+   * - The ``power`` row read 1.42 mW in the sign-off run of aa32c39 while the rebuilt csha were still starting for about a third of its window, so it was counted as met on a converter that drew less than a running one.
+     - The csha start-up kick lets every csha run from about 1.7 us, before the window opens at 6.5 us. The row then reads about 1.7 mW and stands in ``signoff/pending`` again.
+     - ``power`` with ``power_up`` at every corner.

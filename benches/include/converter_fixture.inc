@@ -43,4 +43,4 @@ acode [lvalid lc6 lc5 lc4 lc3 lc2 lc1 lc0] [valid c6 c5 c4 c3 c2 c1 c0] from_log
 .model align_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/bit_align_cosim.vvp"]
 
 * hold the logic in reset until the ramp ends
-vreset rst_n 0 pwl(0 0 1u 0 1.001u {vdd})
+vreset rst_n 0 pwl(0 0 {ramp_end} 0 {ramp_end + 1n} {vdd})

@@ -10,9 +10,9 @@ Three faster starts were simulated and not adopted (csha_gain, uncommitted varia
 | the same with a cascode on the replica, sinks resized | 89 uA, +0.29 % | 65 uA, -3.08 % |
 | replica diode at 3 uA, extra capacitors removed, sinks resized | 89 uA, +0.28 % | 89 uA, +0.33 % |
 
-The follower put the replica's 1 uA source within about 0.2 V of the supply at ss, so the sinks and units fell to about 4.5 uA there and the holder cut off at full scale. A faster replica diode alone brought the sink gate up within 5.7 us of the bus and the common mode within about 6 us, but without the 13 pF on the common-mode node the gain error rose from -0.14 to +0.28 % at tt. The cause of that rise is not known. The cell in the converter keeps the slow start. In dc_codes at tt (`signoff sim` on commit 4a001de) every code from the 11th sample after the ramp to 13.5 us was 5 to 28 LSB off, and every code from 14 us on was within 1 LSB.
+The follower put the replica's 1 uA source within about 0.2 V of the supply at ss, so the sinks and units fell to about 4.5 uA there and the holder cut off at full scale. A faster replica diode alone brought the sink gate up within 5.7 us of the bus and the common mode within about 6 us, but without the 13 pF on the common-mode node the gain error rose from -0.14 to +0.28 % at tt. The cause of that rise is not known. None of the three was adopted. Without a start-up path, in dc_codes at tt (`signoff sim` on commit 4a001de) every code from the 11th sample after the ramp to 13.5 us was 5 to 28 LSB off, and every code from 14 us on was within 1 LSB.
 
-## Start-up kick, not adopted yet
+## Start-up kick
 
 A copy of the pre_csh start-up kick was tried (see the start-up section of the sample/hold document). Detectors on vsink and cm hold the kick while either gate carries less than about 60 % of its final current, pumps lift both gates, and vbl and vcpl are pulled down as in pre_csh. The vsink diode carries 4 uA in four stacks, so vsink finishes the last 60 to 100 mV after its pump within about 1 us.
 
@@ -20,4 +20,27 @@ The first version (commit 65f65e5) took the cm detector of pre_csh unchanged, a 
 
 On commit 78a8c63 at tt, csha_gain gives gain_error_pct -0.10 % and gain_error_step_pct -0.08 %, sample_loop a csha phase margin of 59.7 deg and cm_loop 59.1 deg. csha_gain also met its rows with the kick at ss_1v7_m10 (-0.101 %, after a step -0.100 %) and ff_1v9_70 (-0.080 %, -0.088 %), so the kick releases at every corner in that bench.
 
-In the whole converter the kick made the transient itself slow. After 11 CPU minutes, power_up had reached 2.0 us of simulated time at tt and 1.5 us at ff, and dc_codes 4.0 us at tt and 1.5 us at ff, against about one CPU minute per microsecond without the kick. At ss the same runs reached 8 us with codes of 89 and 4 against the ideal 90 and 4. The runs were stopped, because at that rate a sign-off would take several hours, so no power-up figure exists for the kick. Why the kick slows the time step at tt and ff but not at ss was not examined. Its cell is commit 78a8c63, and the cell in the converter is the one without it.
+## The kick slowed the converter's transient
+
+In the whole converter the kick of commit 78a8c63 made the transient slow, and that cell was first left out of the converter. The cause was looked for with a temporary deck that runs the power_up fixture with the kick nodes saved, at tt, through `signoff sim` (the deck was not committed). The kick released in all six csha at 1.68 us and never rearmed, and the time points were no denser than without it (6529 accepted points against 6065), but the points took more Newton iterations, and the supply ramp alone took about 8 CPU minutes against about 3:
+
+| cells, 5 us of the converter from the ramp, tt | CPU s | iterations | accepted points |
+|---|---|---|---|
+| no csha kick (commit 15460ea) | 424 | 35179 | 6065 |
+| csha kick of commit 78a8c63 | 788 | 51965 | 6529 |
+
+Variants were then run to 3.5 us on the same deck, with other runs sharing the machine, so their seconds compare only roughly and their iterations exactly. In each cell the kick pulls vbl down through an nfet diode W=20 L=1, and the variants change where that diode returns:
+
+| variant, 3.5 us at tt | CPU s | iterations | accepted points |
+|---|---|---|---|
+| no csha kick, four-stack vsink diode | 384 | 21539 | 4151 |
+| csha kick without the vbl diode | 461 | 23653 | 4185 |
+| csha diode returned to kickn instead of a W=2 switch | 395 | 17014 | 4054 |
+| the same in pre_csh too | 424 | 14638 | 3992 |
+| both diodes returned to an inverter on kick with a W=2 nfet | 660 | 40902 | 4674 |
+
+At ff_1v9_70 the tree of commit 15460ea took 39007 iterations over the same 3.5 us and the cells with both diodes on kickn 14633.
+
+The cost is the pull-down of vbl during the ramp, not a floating node: the inverter leaves no node floating and is as slow as the switch. A W=2 switch or inverter lets the diode hold vbl one threshold up while the supply ramps under every long pfet gate in the cell, and the whole cell moves through that state with large currents. kickn is driven by the latch's minimum-size devices, so returned there the diode draws less, and kickn rises while vbl rides up with the supply: in csha the kick dips to about 0.5 V near 0.75 us and is back at the supply by the end of the ramp, and in pre_csh pre_csh_start reads its end at 0.63 us at tt, against 1.69 us with the switch, with the same settle_sample of 2 and the same overshoots of cm and vsink (104 and 142 mV). After the kick kickn sits at the supply, where the diode has no gate drive.
+
+Both cells now return the diode to kickn. In the whole converter the csha kick ends at 1.70 us, and power_up settles after 4 samples at tt, 7 at ss_1v7_m10 and 2 at ff_1v9_70 (`signoff sim signoff/adc.toml power_up --corner CORNER` on the cells of this change, eight runs sharing the machine, 1168 to 1190 s of CPU each).
