@@ -79,7 +79,7 @@ Vuo3 uo3 0 1.0
 * Use gear and a tight reltol, because trapezoidal ringing alone moves the line current by 6 nA
 .options reltol=1e-5 method=gear
 .control
-save vbn vcn vbp vcp vrn vrnc vrp vrpc i(vmaster) i(vddm) i(vop1) i(von1) i(vop2) i(von2) i(vop3) i(von3) i(vus1) i(vus2) i(vus3) i(vuo1) i(vuo2) i(vuo3) xmaster.xm xmaster.xrp xmaster.yrp xs1.xs xs1.ys xs1.sn xs1.sp xmaster.ybp xmaster.xbn
+save imaster vbn vcn vbp vcp vrn vrnc vrp vrpc i(vmaster) i(vddm) i(vop1) i(von1) i(vop2) i(von2) i(vop3) i(von3) i(vus1) i(vus2) i(vus3) i(vuo1) i(vuo2) i(vuo3) xmaster.xm xmaster.yrp xs1.xs xs1.ys xs1.sn xs1.sp xmaster.ybp xmaster.xbn
 tran 0.5n 8u 0 2n uic
 
 * Read the settled master, bus and supply
@@ -190,7 +190,7 @@ let bus_settle_us = 1e6 * t_bus
 echo "bus_settle_us = $&bus_settle_us"
 
 * Print the headroom nodes
-foreach node xmaster.xm xmaster.xrp xmaster.yrp xmaster.ybp xmaster.xbn xs1.xs xs1.ys xs1.sn xs1.sp
+foreach node imaster xmaster.xm xmaster.yrp xmaster.ybp xmaster.xbn xs1.xs xs1.ys xs1.sn xs1.sp
   meas tran node_v find v($node) at=5.9u
   echo "$node = $&node_v"
 end
