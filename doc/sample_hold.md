@@ -144,7 +144,7 @@ The first-cut pre_csh gave 8, 7 and 9 samples in power_up (sign-off run of afd9d
 
 At ss the last error above 1 LSB is a single -2 at the ninth sample (5.5 us), while pre_csh_start at ss holds copy A within 0.04 LSB from its fifth sample on and moves its line common mode by less than 0.15 uA after the sixth. A power_up run at ss on the same tree with the first-cut pre_csh of 809ad5d gave 26 -8 -49 37 -5 -5 -3 1 -1 0 -1 -1 (7 samples), so the later stages leave errors of 1 LSB until about the 14th sample there with either pre_csh.
 
-Three more whole-converter runs were made at tt on the cells of bfffb55, with the first-cut csha and reference pairs. dc_codes (`signoff sim signoff/adc.toml dc_codes --corner tt`) gave max_code_error_lsb = 2 against the limit of 1, as the first cut did in the sign-off run of afd9dfc, and 1.94 mW. The error is +1 on every negative input beyond about -4 uA and -1 on every positive one beyond about +4 uA, and +2 on the first judged sample (-7.69 uA at 6.5 us). That is a gain pattern, which the held error of pre_csh (0.09 % at tt) does not account for. The input common-mode record (`signoff sim records/records.toml input_cm --corner tt --at input_cm=2u,-2u`, run one value at a time) gave max_code_error_lsb = 1 at +2 uA and 1 at -2 uA, against 7 and 13 LSB for the first cut. The first cut took the input common mode in actuator sinks on its input nodes, and the rebuilt cell takes it in its input sinks, whose common gate cmfb moves.
+Three more whole-converter runs were made at tt on the cells of bfffb55, with the first-cut csha and reference pairs. dc_codes (`signoff sim signoff/adc.toml dc_codes --corner tt`) gave max_code_error_lsb = 2 against the limit of 1, as the first cut did in the sign-off run of afd9dfc, and 1.94 mW. The error is +1 on every negative input beyond about -4 uA and -1 on every positive one beyond about +4 uA, and +2 on the first judged sample (-7.69 uA at 6.5 us). That is a gain pattern, which the held error of pre_csh (0.09 % at tt) does not account for; the 10 Mohm beside the master source causes it, as the note "dc_codes: the 10 Mohm beside the master source reads as a gain error" describes. The input common-mode record (`signoff sim records/records.toml input_cm --corner tt --at input_cm=2u,-2u`, run one value at a time) gave max_code_error_lsb = 1 at +2 uA and 1 at -2 uA, against 7 and 13 LSB for the first cut. The first cut took the input common mode in actuator sinks on its input nodes, and the rebuilt cell takes it in its input sinks, whose common gate cmfb moves.
 
 With four mismatch samples at tt, `signoff sim records/records.toml csha_gain --corner tt --samples 4 -j 1` on the rebuilt pre_csh of f3ee46f (before the start-up kick, same core) gave a copy A minus copy B offset (pre_copy_ab_offset_na) of -19.6, +33.2, -33.1 and -38.8 nA, which the front_copy_offset row of that configuration reads as -113 nA at 3 sigma about the mean, against 148 nA in the plan. Four samples give only a rough spread.
 
