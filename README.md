@@ -19,17 +19,17 @@ This IP digitizes a differential sensor current of ±8 µA full scale (1 LSB = 1
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), with junction areas and estimated wire loads. The figures come from `signoff run signoff/adc.toml` of commit aa32c39 on 2026-12-21, in a clean clone with an empty HOME. The converter now uses the rebuilt pre_csh, csha and reference pairs. The rebuilt csha has no start-up path yet: its sink gates and common mode settle about 10 us after the supply ramp, so the whole-converter rows fail on the samples before that, and from about the 26th sample after the ramp every code at tt is within 1 LSB (`doc/failures/csha-sink-gate-start-up.md`).
+Every figure below is from the schematic (no block is drawn yet), with junction areas and estimated wire loads. The figures come from `signoff run signoff/adc.toml` of commit 7c9cdd7 on 2026-12-21, in a clean clone with an empty HOME. The converter uses the rebuilt pre_csh, csha and reference pairs, and every csha now has a start-up kick, so the whole converter starts within 7 samples at every corner (`doc/failures/csha-sink-gate-start-up.md`).
 
 | row | limit | tt | ss, 1.7 V, -10 C | ff, 1.9 V, 70 C | status |
 |---|---|---|---|---|---|
-| dc_codes: worst code error of 24 DC inputs | at most 1 LSB | 28 | 36 | 35 | not met, csha start-up |
-| tone_tt: SNDR, 937.5 kHz full-scale tone, 32 samples | at least 40 dB | 11.61 | | | not met, csha start-up |
-| power, from the dc_codes transient | at most 1.6 mW | 1.42 | | | met |
-| power_up: samples until every code is within 1 LSB | at most 10 | 22 | never within the run | 23 | not met, csha start-up |
-| csha_gain_error | within 0.6 % | -0.093 | -0.138 | -0.078 | met |
+| dc_codes: worst code error of 24 DC inputs | at most 1 LSB | 1 | 2 | 1 | not met at ss, master pin |
+| tone_tt: SNDR, 937.5 kHz full-scale tone, 32 samples | at least 40 dB | 46.46 | | | met |
+| power, from the dc_codes transient | at most 1.6 mW | 1.70 | | | not met |
+| power_up: samples until every code is within 1 LSB | at most 10 | 4 | 7 | 2 | met |
+| csha_gain_error | within 0.6 % | -0.096 | -0.100 | -0.080 | met |
 | front_noise, .noise estimate | at most 30 nA rms | 34.0 | 33.5 | 35.8 | not met |
-| ccmp_offset, 40 seeds, 3 sigma | within 31 nA | -17.9 to +15.9 | -18.4 to +16.3 (39 seeds) | -14.4 to +12.5 | not met: seed 16 at ss stalls |
+| ccmp_offset, 40 seeds, 3 sigma | within 31 nA | -17.9 to +15.9 | -18.4 to +16.2 (39 seeds) | -14.2 to +12.4 | not met: seed 16 at ss stalls |
 | ccmp_speed, 62 nA after a 2 FS opposite input | at most 200 ns | 32.4 | 6.6 | 29.1 | met |
 | az_loop_pm, worse of the two loops | at least 45 deg | 53.8 | 53.1 | 54.7 | met |
 | cm_loop_pm | at least 45 deg | 53.5 | 49.2 | 54.0 | met |
@@ -38,21 +38,25 @@ Every figure below is from the schematic (no block is drawn yet), with junction 
 | logic_bench and logic_reset: failures, unknown outputs | 0 | 0, 0 | | | met |
 | logic_setup_slack and logic_hold_slack, slow and fast corners, 5 % derate | at least 0 ns | 194.2, 0.23 | | | met |
 | logic_route: violations after detailed routing | 0 | 0 | | | met |
-| pre_csh_hd3 (project row) | at most -55 dBc | -48.0 | -51.3 | -45.8 | not met |
-| csha_gain_after_step (project row) | within 0.6 % | -0.086 | -0.103 | -0.093 | met |
+| pre_csh_hd3 (project row) | at most -55 dBc | -47.9 | -51.1 | -45.8 | not met |
+| csha_gain_after_step (project row) | within 0.6 % | -0.081 | -0.102 | -0.088 | met |
 | ccmp_offset_known, 40 nA added (project row) | 38 to 42 nA | 40.24 | 39.49 | 41.06 | met |
 | ccmp_offset_known_swapped (project row) | -42 to -38 nA | -41.41 | -41.40 | -40.63 | met |
 | ccmp_dflip_shift: threshold shift when the previous decision switches (project row) | within 20 nA | 1.59 | 2.67 | 1.51 | met |
 
-The whole sign-off run of aa32c39 took 54 minutes of wall time on 8 cores and 410 CPU minutes, which is over the 30 minutes and 150 CPU minutes that CI aims at. The seven whole-converter runs and ccmp_offset's 120 runs take most of it, as the run-time table below shows for the decks before and after the changes of the offset search. All three planted faults were caught. The ccmp_offset row gives no value because one run stalls, so its columns are the mean plus and minus three sample standard deviations of the other runs, computed from their logs. `doc/datasheet.md` shows the code errors and the tone's spectrum at tt.
+The whole sign-off run of 7c9cdd7 took 53 minutes of wall time on 8 cores, which is over the 30 minutes that CI aims at. The seven whole-converter runs and ccmp_offset's 120 runs take most of it, as the run-time table below shows. All three planted faults were caught. The ccmp_offset row gives no value because one run stalls, so its columns are the mean plus and minus three sample standard deviations of the other runs, computed from their logs. `doc/datasheet.md` shows the code errors and the tone's spectrum at tt.
 
-Against the plan's budgets, the same run gives 1.42 mW of power against 1.33 mW, with csha_gain reading 90.7 uA for one CSHA against 77 uA and the rebuilt pre_csh about 108 uA against 70 uA (`doc/sample_hold.md`). Front noise is 34 nA against the 16 nA target, most of it the booster noise of pre_csh. The csha gain error is 0.08 to 0.14 % against the 0.05 % target. The stage 1 residue offset and the CSHA 1 gain spread have not been measured on the rebuilt cells with `make mc-front`. A variant of the csha (commit 850efbd, not adopted) spread its residue offset by 533 nA at 1 sigma over eight samples at tt, far above the 31 nA budget, because its units are 60 um2 against the 300 um2 of the plan.
+The DC errors of 1 LSB at tt and ff, and of 2 LSB at ss, mostly lean toward mid-scale beyond about +-4 uA: the converter's gain is about 1.1 to 1.4 % low. The bench's 10 Mohm beside the master source adds about 0.12 uA to the 8 uA master current, because ref_master takes it on its master gate near 0.6 V. With that resistor at 10 Gohm the same run at ss gave 1 LSB (`doc/failures/master-pin-resistance.md`). A pin path that holds the pin about 0.3 V below the supply has been tried and is not adopted yet.
+
+Against the plan's budgets, the same run gives 1.70 mW of power against 1.33 mW, with csha_gain reading 94.9 uA for one CSHA against 77 uA and the rebuilt pre_csh 108.2 uA against 70 uA (`doc/sample_hold.md`). The 1.42 mW of the earlier sign-off run of aa32c39 was read while the csha were still starting (`doc/failures/power-read-during-start-up.md`). Front noise is 34 nA against the 16 nA target, most of it the booster noise of pre_csh. The csha gain error is 0.08 to 0.10 % against the 0.05 % target. The stage 1 residue offset and the CSHA 1 gain spread have not been measured on the rebuilt cells with `make mc-front`. A variant of the csha (commit 850efbd, not adopted) spread its residue offset by 533 nA at 1 sigma over eight samples at tt, far above the 31 nA budget, because its units are 60 um2 against the 300 um2 of the plan.
 
 The rows that are not met, and the parts of the specification that are not built yet, are listed in `signoff/pending` with their reasons. The design failures met on the way are described in `doc/failures/`, and the reviews of the plan in `doc/design_review.rst`.
 
 ### Run time
 
-The table gives the CPU time of one run of each long bench. The sign-off column is from the sign-off run of afd9dfc, in which eight runs shared the machine. The other two columns are `signoff sim` runs at tt (and ss_1v7_m10 where named) with two runs sharing the machine, first of the decks of 809ad5d and then of the decks of 3992249, so compare those two with each other. The 809ad5d figures of ccmp_offset_known and ccmp_dflip are from ngspice on the same composed decks.
+In the sign-off run of 7c9cdd7, with eight runs sharing the machine, the decks that print ngspice's run statistics took: dc_codes 1700 s a run (three runs), power_up 1337 s (three), tone 2111 s (one), ccmp_offset 63 s a run on average over 120 runs, 126 minutes in all with the 8 minute time-out of the stalled seed, ccmp_dflip 240 s, ccmp_offset_known 88 s and ccmp_offset_known_swapped 91 s. These add up to about 334 minutes, over twice the 150 CPU minutes that CI aims at; the loop, noise, gain and speed benches print no statistics and are not counted. The converter runs are slower than before the csha start-up kick because the csha now run from the start of each transient. The kicks' vbl diodes return to kickn; a return through a W=2 nfet took 2.8 times the Newton iterations over the converter's first 3.5 us, and at ff_1v9_70 the converter's first 3.5 us take 14633 iterations against 39007 on the tree of 15460ea (`doc/failures/csha-sink-gate-start-up.md`).
+
+The older table below gives the CPU time of one run of each long bench before that change. The sign-off column is from the sign-off run of afd9dfc, in which eight runs shared the machine. The other two columns are `signoff sim` runs at tt (and ss_1v7_m10 where named) with two runs sharing the machine, first of the decks of 809ad5d and then of the decks of 3992249, so compare those two with each other. The 809ad5d figures of ccmp_offset_known and ccmp_dflip are from ngspice on the same composed decks.
 
 | bench | runs in a sign-off | sign-off of afd9dfc | tt, decks of 809ad5d | tt, decks of 3992249 |
 |---|---|---|---|---|

@@ -35,13 +35,14 @@ The table of results, with the run that made every figure, is in the README, and
 
 ![Spectrum of a 937.5 kHz tone at typical](plots/tone_spectrum.png)
 
-Both plots were made by `scripts/plot_datasheet.py` from the tt runs of dc_codes and tone in the `signoff run` of commit aa32c39. The DC errors above 1 LSB are the samples before the CSHAs have started, and about the first half of the tone's 32 samples fall in that time too, so its spectrum shows the start-up more than the distortion of a running converter.
+Both plots were made by `scripts/plot_datasheet.py` from the tt runs of dc_codes and tone in the `signoff run` of commit 7c9cdd7. The DC errors of 1 LSB lean toward mid-scale beyond about +-4 uA, a gain about 1.1 to 1.4 % low that the bench's 10 Mohm beside the master source causes (see the limitations below).
 
 ## Known limitations
 
-- The CSHAs start slowly. Their sink gates and common mode settle about 10 us after the supply ramp, so codes are wrong by up to 36 LSB for about the first 25 samples, and the power-up, DC and tone rows fail on those samples. From about the 26th sample after the ramp every code of the DC staircase at tt is within 1 LSB.
+- The converter's gain reads about 1.1 to 1.4 % low, because the 10 Mohm beside the master source adds about 0.12 uA to the 8 uA master current while ref_master holds its pin near 0.6 V. Codes beyond about +-4 uA lean 1 LSB toward mid-scale, and at ss, 1.7 V, -10 C two full-scale inputs read 2 LSB off.
+- Power at typical is 1.70 mW, above the 1.6 mW limit. The pre-sample/hold draws about 108 uA and each CSHA about 95 uA.
 - The pre-sample/hold distorts at 937.5 kHz (HD3 of -46 to -51 dBc against the -55 dBc budget).
 - The front-end noise estimate is 33 to 36 nA rms, above its 30 nA limit.
 - The stage 1 residue offset over mismatch has not been measured on the rebuilt cells. A variant of the CSHA with the same 60 um2 units spread it by about 0.5 uA at 1 sigma, far above the 31 nA that the DNL needs.
-- Power at typical is 1.42 mW, within the 1.6 mW limit.
+- The converter starts within 7 samples of the end of the supply ramp at every corner, and the tone gives 46.46 dB SNDR at tt.
 - The comparator's speed and offset, every feedback loop and the CSHA gain meet their rows. One comparator mismatch seed of 120 stalls in its operating point. The tables are in the README.

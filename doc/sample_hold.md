@@ -191,6 +191,6 @@ With five mismatch samples at tt (bench-made bias bus, first-cut cells) the csha
 
 The rebuilt pre_csh meets both loop margins, starts within the power-up row and holds its error near 0.1 % at tt and ff, but it misses several targets. At ss the held gate falls to 0.2 V at the negative extreme of the swing, where the fold cascode runs out of headroom, and the error reaches 0.20 %. The sample loop crosses over near 5 MHz, not 10 MHz, because poles between 15 and 25 MHz in the regulated input and the sense branch leave too little phase above that. HD3 therefore reaches only -46 to -51 dBc. The same crossover and the 2 kohm damper leave 28 to 31 nA of track noise, most of it booster voltage noise that the 5 pF sensor turns into input current. The cell draws about 108 uA against the 70 uA budget. The lines carry a common mode of -211 to -371 nA, which a receiver must absorb. After the supply ramp the common gate and vsink overshoot by up to 167 and 183 mV at ff.
 
-The rebuilt csha meets its rows and loop margins at the three corners but not the design targets. The gain error is 0.08 to 0.14 % against 0.05 %, and the loop gain of 62 to 64 dB alone accounts for about 0.07 %. The cell draws about 90 to 95 uA against 77 uA. A unit is 60 um2, a fifth of the 300 um2 that the front-end rules set for stage 1, which keeps five units on one gate near an 8 MHz crossover. The residue offset with mismatch is therefore far above the 31 nA budget: eight mismatch samples at tt on a later variant of the cell (commit 850efbd, not adopted) spread it over -1521 to -47 nA, 533 nA at 1 sigma, and the gain over 0.32 % at 1 sigma. The conveyor is class A with a catch diode at the input node, not class AB, because a pfet conveyor would need its gate below ground, so a full-scale step still moves the input node by up to 0.2 V for about 30 ns. Every stage uses the same cell, with no area scaling in stages 2 to 6. The copy gates hold on their own gate capacitance, about 2 pF per side (four units, 240 um2 of pfet gate), and not on MIM capacitors as the plan has it, because a MIM capacitor on the copy gates would join the holder gate while it samples and lower the loop crossover.
+The rebuilt csha meets its rows and loop margins at the three corners but not the design targets. The gain error is 0.08 to 0.14 % against 0.05 %, and the loop gain of 62 to 64 dB alone accounts for about 0.07 %. The cell draws about 94 to 96 uA against 77 uA, of which about 4 uA is the start-up kick. A unit is 60 um2, a fifth of the 300 um2 that the front-end rules set for stage 1, which keeps five units on one gate near an 8 MHz crossover. The residue offset with mismatch is therefore far above the 31 nA budget: eight mismatch samples at tt on a later variant of the cell (commit 850efbd, not adopted) spread it over -1521 to -47 nA, 533 nA at 1 sigma, and the gain over 0.32 % at 1 sigma. The conveyor is class A with a catch diode at the input node, not class AB, because a pfet conveyor would need its gate below ground, so a full-scale step still moves the input node by up to 0.2 V for about 30 ns. Every stage uses the same cell, with no area scaling in stages 2 to 6. The copy gates hold on their own gate capacitance, about 2 pF per side (four units, 240 um2 of pfet gate), and not on MIM capacitors as the plan has it, because a MIM capacitor on the copy gates would join the holder gate while it samples and lower the loop crossover.
 
 ngspice has no periodic noise analysis, so front_noise is an estimate from .noise at frozen clock states. Its 1 kHz lower limit leaves out drift below that frequency.
