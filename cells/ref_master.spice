@@ -1,36 +1,45 @@
 * Bias and reference master
 .subckt ref_master imaster vbn vcn vbp vcp vrn vrnc vrp vrpc vdd vss
 
+* Master pin, 8 uA
+* A common-gate pfet passes the master current from the pin to the master gate mg. Its gate is
+* the pfet cascode gate vcp, one unit Vgs and a margin below vdd, and it needs about one unit Vgs
+* itself, so the pin follows the supply about 0.3 V below it at every corner, not the master
+* gate near 0.6 V. The 10 Mohm beside the master source then adds about 0.03 uA from vdd and
+* not 0.12 uA, which read as a converter gain 1.5 % low. The cascode kicks of the start-up pull
+* vcp down during the ramp, so the pin path opens with the bus.
+XPIN imaster vcp mg vdd sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
 * Master diode, 8 uA
 * gm/Id 18 keeps the saturation voltage near 0.08 V, because the vrp leg sinks on this gate
 * work with their drains at vrp, 0.2 V at ss. The cascode gate vrpg is vrp plus one level shift
 * at the same density, so the master drain sits at vrp and the mirror has no Vds error.
 * The devices are small (157 um2) so that the gate settles in 0.15 us. Their mismatch moves
 * every reference together.
-XMASTER_CAS imaster vrpg xm vss sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMASTER0 xm imaster vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
-XMASTER1 xm imaster vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XMASTER_CAS mg vrpg xm vss sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMASTER0 xm mg vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XMASTER1 xm mg vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
 
 * Reference source gate vrp, 64 uA
 * The pfet diode at gm/Id 5 leaves only vdd - 1.49 V at ss, so its sinks are uncascoded and
 * copy the master diode eight times. Every source is a slave source with its cascode.
 * vrp carries 25 slave-size gates, and this leg keeps its time constant near 0.4 us.
-XVRP_SNK0 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
-XVRP_SNK1 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
-XVRP_SNK2 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
-XVRP_SNK3 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
-XVRP_SNK4 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
-XVRP_SNK5 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
-XVRP_SNK6 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
-XVRP_SNK7 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
-XVRP_SNK8 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
-XVRP_SNK9 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
-XVRP_SNK10 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
-XVRP_SNK11 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
-XVRP_SNK12 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
-XVRP_SNK13 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
-XVRP_SNK14 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
-XVRP_SNK15 vrp imaster vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XVRP_SNK0 vrp mg vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XVRP_SNK1 vrp mg vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XVRP_SNK2 vrp mg vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XVRP_SNK3 vrp mg vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XVRP_SNK4 vrp mg vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XVRP_SNK5 vrp mg vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XVRP_SNK6 vrp mg vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XVRP_SNK7 vrp mg vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XVRP_SNK8 vrp mg vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XVRP_SNK9 vrp mg vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XVRP_SNK10 vrp mg vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XVRP_SNK11 vrp mg vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XVRP_SNK12 vrp mg vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XVRP_SNK13 vrp mg vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XVRP_SNK14 vrp mg vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XVRP_SNK15 vrp mg vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
 XVRP_SRC0_TOP yrp vrp yrp0 vdd sky130_fd_pr__pfet_01v8 W=24 L=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XVRP_SRC0_BOT yrp0 vrp vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XVRP_CAS0 vrpg vrpc yrp yrp sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -122,14 +131,14 @@ XKICK_RN vdd start vrn vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.
 XKICK_CN vcn up vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Fill the master gate
-* The master alone charges the 20 pF on imaster for about 0.5 us. Current is added only while
+* The master alone charges the 20 pF on the master gate for about 0.5 us. Current is added only while
 * XFILL_N, one master device, carries less than XFILL_P, so the fill stops about 0.1 V below the
 * final value. An overshoot would cost much more, because the sinks run at gm/Id 18.
 XFILL_P vmlow up vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XFILL_N vmlow imaster vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XFILL_N vmlow mg vss vss sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
 XFILLB_P fillb vmlow vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XFILLB_N fillb vmlow vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XKICK_MASTER imaster fillb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKICK_MASTER mg fillb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Speed up vbn
 * Its 4 uA feed takes about 1 us to charge the 5 pF of unit gates on vbn, and the detector waits for it.
@@ -237,10 +246,10 @@ XVRNC_DIO3 vrnc vrnc vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.17
 * Reference cascode gate vrpc
 * The feeds sit on the master gate without a cascode, because vrpc falls to 0.22 V at ss.
 * The L=4 diodes hold the slave source drain 0.41 (ss) to 0.50 V (ff) below vdd.
-XVRPC_SNK0 vrpc imaster vss vss sky130_fd_pr__nfet_01v8 W=7 L=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XVRPC_SNK1 vrpc imaster vss vss sky130_fd_pr__nfet_01v8 W=7 L=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XVRPC_SNK2 vrpc imaster vss vss sky130_fd_pr__nfet_01v8 W=7 L=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XVRPC_SNK3 vrpc imaster vss vss sky130_fd_pr__nfet_01v8 W=7 L=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XVRPC_SNK0 vrpc mg vss vss sky130_fd_pr__nfet_01v8 W=7 L=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XVRPC_SNK1 vrpc mg vss vss sky130_fd_pr__nfet_01v8 W=7 L=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XVRPC_SNK2 vrpc mg vss vss sky130_fd_pr__nfet_01v8 W=7 L=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XVRPC_SNK3 vrpc mg vss vss sky130_fd_pr__nfet_01v8 W=7 L=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
 * Decoupled to vdd like vrnc to vss, which also holds it at vdd at power-up.
 XVRPC_CAP vdd vrpc sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1
 XVRPC_DIO0 vrpc vrpc vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

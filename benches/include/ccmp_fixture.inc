@@ -5,9 +5,10 @@ Vdd vdd 0 {vdd}
 Vdd_dut vdd_dut 0 {vdd}
 Vss vss 0 0
 
-* make the bias bus from the 8 uA master
-Imaster vss master_src 8u
-Rmaster master_src vss 10Meg
+* make the bias bus from the 8 uA master, a source from vdd with 10 Mohm beside it as in the
+* converter benches
+Imaster vdd master_src 8u
+Rmaster vdd master_src 10Meg
 Vmaster master_src imaster 0
 Xmaster imaster vbn vcn vbp vcp vrn vrnc vrp vrpc vdd vss ref_master
 

@@ -27,11 +27,12 @@ Gtest_n vss gate_n test_shape vss 0
 * and leave the transient operating point stalled. The typical values below serve
 * only the first operating point, at zero input, whose own bus then replaces them.
 * KLU ignores nodesets here, so the bench keeps the default solver.
+* The master pin sits about 0.3 V below vdd and the master gate near the vrn gate.
 .param start_vbn=0.69 start_vcn=1.0 start_vbp=0.65 start_vcp=0.34 start_vrn=0.65
 + start_vrnc=0.99 start_vrp=0.59 start_vrpc=0.39
 .nodeset v(vbn)={start_vbn} v(vcn)={start_vcn} v(vbp)={start_vbp} v(vcp)={start_vcp}
 + v(vrn)={start_vrn} v(vrnc)={start_vrnc} v(vrp)={start_vrp} v(vrpc)={start_vrpc}
-+ v(imaster)={start_vrn} v(master_src)={start_vrn}
++ v(xmaster.mg)={start_vrn} v(imaster)={vdd - 0.3} v(master_src)={vdd - 0.3}
 
 .control
 save v(d) i(vmeter_ap) i(vmeter_an)
