@@ -54,7 +54,7 @@ The rows that are not met, and the parts of the specification that are not built
 
 ### Run time
 
-In the sign-off run of 7c9cdd7, with eight runs sharing the machine, the decks that print ngspice's run statistics took: dc_codes 1700 s a run (three runs), power_up 1337 s (three), tone 2111 s (one), ccmp_offset 63 s a run on average over 120 runs, 126 minutes in all with the 8 minute time-out of the stalled seed, ccmp_dflip 240 s, ccmp_offset_known 88 s and ccmp_offset_known_swapped 91 s. These add up to about 334 minutes, over twice the 150 CPU minutes that CI aims at; the loop, noise, gain and speed benches print no statistics and are not counted. The converter runs are slower than before the csha start-up kick because the csha now run from the start of each transient. The kicks' vbl diodes return to kickn; a return through a W=2 nfet took 2.8 times the Newton iterations over the converter's first 3.5 us, and at ff_1v9_70 the converter's first 3.5 us take 14633 iterations against 39007 on the tree of 15460ea (`doc/failures/csha-sink-gate-start-up.md`).
+In the sign-off run of 7c9cdd7, with eight runs sharing the machine, the decks that print ngspice's run statistics took: dc_codes 1700 s a run on average (three runs, 1710 s at tt), power_up 1337 s (three), tone 2111 s (one), ccmp_offset 63 s a run on average over 120 runs, 126 minutes in all with the 8 minute time-out of the stalled seed, ccmp_dflip 240 s, ccmp_offset_known 88 s and ccmp_offset_known_swapped 91 s. These elapsed times, read from ngspice's own statistics with one run a core, add up to about 334 minutes, over twice the 150 CPU minutes that CI aims at; the loop, noise, gain and speed benches print no statistics and are not counted. The converter runs are slower than before the csha start-up kick because the csha now run from the start of each transient. The kicks' vbl diodes return to kickn; a return through a W=2 nfet took 2.8 times the Newton iterations over the converter's first 3.5 us, and at ff_1v9_70 the converter's first 3.5 us take 14633 iterations against 39007 on the tree of 15460ea (`doc/failures/csha-sink-gate-start-up.md`).
 
 The older table below gives the CPU time of one run of each long bench before that change. The sign-off column is from the sign-off run of afd9dfc, in which eight runs shared the machine. The other two columns are `signoff sim` runs at tt (and ss_1v7_m10 where named) with two runs sharing the machine, first of the decks of 809ad5d and then of the decks of 3992249, so compare those two with each other. The 809ad5d figures of ccmp_offset_known and ccmp_dflip are from ngspice on the same composed decks.
 
