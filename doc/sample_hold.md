@@ -54,7 +54,7 @@ A start-up kick takes care of this. Two detectors, each a pfet on vbp against a 
 
 The kick node starts at ground with the supply, so the kick is asserted from the first instant, and it ends about 0.25 us after both detectors have fallen. After that every start-up device is off and the detectors draw about 0.6 uA each. The vsink diode carries 4 uA (four stacks of the eighth-sink width), so that vsink recovers within about 1 us from the bump that the copy sinks couple into it when they leave triode. The kick rearms whenever vsink or cm falls below its threshold.
 
-csha has the same two slow gates, vsink on about 20 pF of sink gates and cm on the two input sinks and about 13 pF of MOS capacitance, and the same kick. Its cm detector is a W=4.7 L=20 nfet, because csha holds cm near 0.74 V at tt against 0.87 V in pre_csh, and the pre_csh detector would never fall there. Its vsink diode also carries 4 uA in four stacks. In both cells the vbl diode returns to kickn, whose minimum-size latch devices limit its current during the ramp. Returned to an inverter with a W=2 nfet, it held vbl hard down while the supply ramped and took 2.8 times the Newton iterations over the converter's first 3.5 us, as the note on the slow start of the csha sink gates describes. In the whole converter at tt the kick ends at 1.70 us in all six csha.
+csha has the same two slow gates, vsink on about 20 pF of sink gates and cm on the two input sinks and about 13 pF of MOS capacitance, and the same kick. Its cm detector is a W=4.7 L=20 nfet, because csha holds cm near 0.74 V at tt against 0.87 V in pre_csh, and the pre_csh detector would never fall there. Its vsink diode also carries 4 uA in four stacks. In both cells the vbl diode returns to kickn, whose minimum-size latch devices limit its current during the ramp. Returned to an inverter with a W=2 nfet, it took 2.8 times the Newton iterations over the converter's first 3.5 us, as the note on the slow start of the csha sink gates describes. In the whole converter at tt the kick ends at 1.70 us in all six csha.
 
 ## Common mode
 

@@ -41,6 +41,6 @@ Variants were then run to 3.5 us on the same deck, with other runs sharing the m
 
 At ff_1v9_70 the tree of commit 15460ea took 39007 iterations over the same 3.5 us and the cells with both diodes on kickn 14633.
 
-The cost is the pull-down of vbl during the ramp, not a floating node: the inverter leaves no node floating and is as slow as the switch. A W=2 switch or inverter lets the diode hold vbl one threshold up while the supply ramps under every long pfet gate in the cell, and the whole cell moves through that state with large currents. kickn is driven by the latch's minimum-size devices, so returned there the diode draws less, and kickn rises while vbl rides up with the supply: in csha the kick dips to about 0.5 V near 0.75 us and is back at the supply by the end of the ramp, and in pre_csh pre_csh_start reads its end at 0.63 us at tt, against 1.69 us with the switch, with the same settle_sample of 2 and the same overshoots of cm and vsink (104 and 142 mV). After the kick kickn sits at the supply, where the diode has no gate drive.
+The cost is in the strength of the vbl pull-down, not in a floating node: the inverter leaves no node floating and still took 2.8 times the iterations of the return to kickn. The likely mechanism, not examined further, is that a W=2 switch or inverter lets the diode hold vbl one threshold up while the supply ramps under every long pfet gate in the cell, so the whole cell moves through that state with large currents. kickn is driven by the latch's minimum-size devices, so returned there the diode draws less, and kickn rises while vbl rides up with the supply: in csha the kick dips to about 0.5 V near 0.75 us and is back at the supply by the end of the ramp, and in pre_csh pre_csh_start reads its end at 0.63 us at tt, against 1.69 us with the switch, with the same settle_sample of 2 and the same overshoots of cm and vsink (104 and 142 mV). After the kick kickn sits at the supply, where the diode has no gate drive.
 
 Both cells now return the diode to kickn. In the whole converter the csha kick ends at 1.70 us, and power_up settles after 4 samples at tt, 7 at ss_1v7_m10 and 2 at ff_1v9_70 (`signoff sim signoff/adc.toml power_up --corner CORNER` on the cells of this change, eight runs sharing the machine, 1168 to 1190 s of CPU each). The sign-off run of commit 7c9cdd7 gave the same counts, dc_codes of 1 LSB at tt and ff_1v9_70, and 46.46 dB in tone at tt.
