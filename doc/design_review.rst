@@ -203,3 +203,6 @@ Reading the first converter's benches and runs found the following faults in the
    * - The ``power`` row read 1.42 mW in the sign-off run of aa32c39 while the rebuilt csha were still starting for about a third of its window, so it was counted as met on a converter that drew less than a running one.
      - The csha start-up kick lets every csha run from about 1.7 us, before the window opens at 6.5 us. The row then reads about 1.7 mW and stands in ``signoff/pending`` again.
      - ``power`` with ``power_up`` at every corner.
+   * - Documents claimed more than runs showed: comparator offset and missing codes with mismatch, pin voltage, power-up after a fast ramp, comparator speed at ss, and the cause of the ss DC miss.
+     - Rewritten to what was seen.
+     - Documents only.

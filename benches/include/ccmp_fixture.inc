@@ -18,7 +18,7 @@ Cvbp vbp vss 10p
 Cvcp vcp vss 3p
 
 * bias the sender sinks
-* Long devices keep the two copies about as well matched as in a real CSHA.
+* Long devices keep the two copies far better matched than those of pre_csh and csha.
 Isender_vn vdd sender_vn 14u
 Rsender_vn vdd sender_vn 10Meg
 Xsender_vn_cas sender_vn vcn sender_vn_mid vss sky130_fd_pr__nfet_01v8 W=56 L=1 ad=16.24 as=16.24 pd=112.6 ps=112.6

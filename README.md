@@ -19,18 +19,18 @@ This IP digitizes a differential sensor current of ±8 µA full scale (1 LSB = 1
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), with junction areas and estimated wire loads. The figures come from `signoff run signoff/adc.toml` of commit 7c9cdd7 on 2026-12-21, in a clean clone with an empty HOME. The converter uses the rebuilt pre_csh, csha and reference pairs, and every csha now has a start-up kick, so the whole converter starts within 7 samples at every corner (`doc/failures/csha-sink-gate-start-up.md`).
+Every figure below is from the schematic (no block is drawn yet), with junction areas and estimated wire loads. The figures come from `signoff run signoff/adc.toml` of commit 7c9cdd7 on 2026-12-21, in a clean clone with an empty HOME. The converter uses the rebuilt pre_csh, csha and reference pairs, and every csha now has a start-up kick, so the whole converter starts within 7 samples of the end of a 1 µs supply ramp at every corner (`doc/failures/csha-sink-gate-start-up.md`).
 
 | row | limit | tt | ss, 1.7 V, -10 C | ff, 1.9 V, 70 C | status |
 |---|---|---|---|---|---|
-| dc_codes: worst code error of 24 DC inputs | at most 1 LSB | 1 | 2 | 1 | not met at ss, master pin |
+| dc_codes: worst code error of 24 DC inputs | at most 1 LSB | 1 | 2 | 1 | not met at ss |
 | tone_tt: SNDR, 937.5 kHz full-scale tone, 32 samples | at least 40 dB | 46.46 | | | met |
 | power, from the dc_codes transient | at most 1.6 mW | 1.70 | | | not met |
-| power_up: samples until every code is within 1 LSB | at most 10 | 4 | 7 | 2 | met |
+| power_up: samples after a 1 µs supply ramp until every code is within 1 LSB | at most 10 | 4 | 7 | 2 | met |
 | csha_gain_error | within 0.6 % | -0.096 | -0.100 | -0.080 | met |
 | front_noise, .noise estimate | at most 30 nA rms | 34.0 | 33.5 | 35.8 | not met |
-| ccmp_offset, 40 seeds, 3 sigma | within 31 nA | -17.9 to +15.9 | -18.4 to +16.2 (39 seeds) | -14.2 to +12.4 | not met: seed 16 at ss stalls |
-| ccmp_speed, 62 nA after a 2 FS opposite input | at most 200 ns | 32.4 | 6.6 | 29.1 | met |
+| ccmp_offset, 40 seeds, 3 sigma, long-device bench sender | within 31 nA | -17.9 to +15.9 | -18.4 to +16.2 (39 seeds) | -14.2 to +12.4 | not met: fails to resolve in some samples with its real sender |
+| ccmp_speed, 62 nA after a 2 FS opposite input | at most 200 ns | 32.4 | | 29.1 | met, ss figure withdrawn (the search accepted a toggling decision) |
 | az_loop_pm, worse of the two loops | at least 45 deg | 53.8 | 53.1 | 54.7 | met |
 | cm_loop_pm | at least 45 deg | 53.5 | 49.2 | 54.0 | met |
 | sample_loop_pm | at least 45 deg | 57.3 | 52.3 | 55.7 | met |
@@ -44,11 +44,11 @@ Every figure below is from the schematic (no block is drawn yet), with junction 
 | ccmp_offset_known_swapped (project row) | -42 to -38 nA | -41.41 | -41.40 | -40.63 | met |
 | ccmp_dflip_shift: threshold shift when the previous decision switches (project row) | within 20 nA | 1.59 | 2.67 | 1.51 | met |
 
-The whole sign-off run of 7c9cdd7 took 53 minutes of wall time on 8 cores, which is over the 30 minutes that CI aims at. The seven whole-converter runs and ccmp_offset's 120 runs take most of it, as the run-time table below shows. All three planted faults were caught. The ccmp_offset row gives no value because one run stalls, so its columns are the mean plus and minus three sample standard deviations of the other runs, computed from their logs. `doc/datasheet.md` shows the code errors and the tone's spectrum at tt.
+The whole sign-off run of 7c9cdd7 took 53 minutes of wall time on 8 cores, which is over the 30 minutes that CI aims at. The seven whole-converter runs and ccmp_offset's 120 runs take most of it, as the run-time table below shows. All three planted faults were caught. The ccmp_offset columns come from the comparator benches' sender of long devices, which matches far better than pre_csh and csha, and with stage 1's pre_csh as its sender the comparator was seen not to resolve small inputs in some mismatch samples at every corner. That row gives no value because seed 16 at ss stalls, so its columns are the mean plus and minus three sample standard deviations of the other runs, computed from their logs. `doc/datasheet.md` shows the code errors and the tone's spectrum at tt.
 
-The DC errors of 1 LSB at tt and ff, and of 2 LSB at ss, mostly lean toward mid-scale beyond about +-4 uA: the converter's gain is about 1.1 to 1.4 % low. The bench's 10 Mohm beside the master source adds about 0.12 uA to the 8 uA master current, because ref_master takes it on its master gate near 0.6 V. With that resistor at 10 Gohm the same run at ss gave 1 LSB (`doc/failures/master-pin-resistance.md`). A pin path that holds the pin about 0.3 V below the supply has been tried and is not adopted yet.
+The DC errors of 1 LSB at tt and ff, and of 2 LSB at ss, mostly lean toward mid-scale beyond about +-4 uA, a gain about 1.1 to 1.4 % low. The bench's 10 Mohm beside the master source explains the 1 LSB at tt and ff, because it adds about 0.12 uA to the 8 uA master current while ref_master takes it on its master gate near 0.6 V (`doc/failures/master-pin-resistance.md`). At ss, full-scale inputs were also seen to miss with a near-ideal master source, because the front end compresses at full scale. A pin path that holds the pin about 0.3 V below the supply has been tried and is not adopted yet.
 
-Against the plan's budgets, the same run gives 1.70 mW of power against 1.33 mW, with csha_gain reading 94.9 uA for one CSHA against 77 uA and the rebuilt pre_csh 108.2 uA against 70 uA (`doc/sample_hold.md`). The 1.42 mW of the earlier sign-off run of aa32c39 was read while the csha were still starting (`doc/failures/power-read-during-start-up.md`). Front noise is 34 nA against the 16 nA target, most of it the booster noise of pre_csh. The csha gain error is 0.08 to 0.10 % against the 0.05 % target. The stage 1 residue offset and the CSHA 1 gain spread have not been measured on the rebuilt cells with `make mc-front`. A variant of the csha (commit 850efbd, not adopted) spread its residue offset by 533 nA at 1 sigma over eight samples at tt, far above the 31 nA budget, because its units are 60 um2 against the 300 um2 of the plan.
+Against the plan's budgets, the same run gives 1.70 mW of power against 1.33 mW, with csha_gain reading 94.9 uA for one CSHA against 77 uA and the rebuilt pre_csh 108.2 uA against 70 uA (`doc/sample_hold.md`). The 1.42 mW of the earlier sign-off run of aa32c39 was read while the csha were still starting (`doc/failures/power-read-during-start-up.md`). Front noise is 34 nA against the 16 nA target, most of it the booster noise of pre_csh. The csha gain error is 0.08 to 0.10 % against the 0.05 % target. With mismatch, the converter was seen to miss codes at mid-scale, because the stage 1 residue offset is far above the 31 nA that the DNL needs. A variant of the csha (commit 850efbd, not adopted) spread its residue offset by 533 nA at 1 sigma over eight samples at tt, far above the 31 nA budget, because its units are 60 um2 against the 300 um2 of the plan.
 
 The rows that are not met, and the parts of the specification that are not built yet, are listed in `signoff/pending` with their reasons. The design failures met on the way are described in `doc/failures/`, and the reviews of the plan in `doc/design_review.rst`.
 

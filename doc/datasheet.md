@@ -10,9 +10,11 @@ ADC7 is a 7-bit, 2 MS/s fully differential current-mode pipelined analog-to-digi
 | temperature | -10 | 27 | 70 | C |
 | sample rate | | 2 | | MS/s |
 | differential full scale (I(inp) - I(inn)) | -8 | | +8 | µA |
-| input node voltage, held by the converter | | 0.69 | | V |
+| input pin voltage (inp, inn), held by the converter | 0.50 | 0.56 | 0.61 | V |
 | master current into imaster | | 8 | | µA |
 | phi1, phi2 high time, gap | | 225, 25 | | ns |
+
+The input pin voltage is that of pre_csh_settle over full-scale steps at the three corners, on the cells of commit bfffb55 (`doc/sample_hold.md`).
 
 ## Pins
 
@@ -39,10 +41,11 @@ Both plots were made by `scripts/plot_datasheet.py` from the tt runs of dc_codes
 
 ## Known limitations
 
-- The converter's gain reads about 1.1 to 1.4 % low, because the 10 Mohm beside the master source adds about 0.12 uA to the 8 uA master current while ref_master holds its pin near 0.6 V. Codes beyond about +-4 uA lean 1 LSB toward mid-scale, and at ss, 1.7 V, -10 C two full-scale inputs read 2 LSB off.
+- The converter's gain reads about 1.1 to 1.4 % low, because the 10 Mohm beside the master source adds about 0.12 uA to the 8 uA master current while ref_master holds its pin near 0.6 V. Codes beyond about +-4 uA lean 1 LSB toward mid-scale. At ss, 1.7 V, -10 C, full-scale inputs were also seen to read more than 1 LSB off with a near-ideal master source.
 - Power at typical is 1.70 mW, above the 1.6 mW limit. The pre-sample/hold draws about 108 uA and each CSHA about 95 uA.
 - The pre-sample/hold distorts at 937.5 kHz (HD3 of -46 to -51 dBc against the -55 dBc budget).
 - The front-end noise estimate is 33 to 36 nA rms, above its 30 nA limit.
-- The stage 1 residue offset over mismatch has not been measured on the rebuilt cells. A variant of the CSHA with the same 60 um2 units spread it by about 0.5 uA at 1 sigma, far above the 31 nA that the DNL needs.
-- The converter starts within 7 samples of the end of the supply ramp at every corner, and the tone gives 46.46 dB SNDR at tt.
-- The comparator's speed and offset, every feedback loop and the CSHA gain meet their rows. One comparator mismatch seed of 120 stalls in its operating point. The tables are in the README.
+- With mismatch, the converter was seen to miss codes at mid-scale, because the stage 1 residue offset is far above the 31 nA that the DNL needs.
+- The converter starts within 7 samples of the end of a 1 µs supply ramp at every corner, and the tone gives 46.46 dB SNDR at tt.
+- With mismatch in its sender, the comparator was seen not to resolve small inputs in some samples at every corner.
+- The comparator's speed, every feedback loop and the CSHA gain meet their rows. The tables are in the README.
