@@ -13,7 +13,7 @@ FLOW_HOME ?= /opt/orfs/flow
 NGSPICE_LIB ?= $(abspath $(dir $(shell command -v ngspice))../lib/ngspice)
 export PDK_ROOT FLOW_HOME
 
-.PHONY: setup tools test check convert cosim align-bench align-flow mc-front mc-converter input-cm over-range ccmp-op clean
+.PHONY: setup tools test check convert cosim align-bench align-flow mc-front mc-converter input-cm over-range power-up ccmp-op clean
 
 # install the Python packages the scripts import
 setup:
@@ -89,6 +89,11 @@ input-cm: cosim
 over-range: cosim
 	@mkdir -p $(BUILD)
 	signoff sim records/records.toml over_range --corner $(CORNER) | tee $(BUILD)/over-range-$(CORNER).log
+
+# whole converter from the supply ramp at one corner, with the bias bus against time
+power-up: cosim
+	@mkdir -p $(BUILD)
+	signoff sim records/records.toml power_up --corner $(CORNER) | tee $(BUILD)/power-up-$(CORNER).log
 
 # comparator operating point at the slow corner, every device's saturation margin
 ccmp-op:

@@ -41,7 +41,7 @@ The plan of the converter was checked against the specification before any circu
      - Twelve reference sinks put 65 to 76 pF on vrn. The 8 uA master slews it for 6 us, so the first good code came 12 to 20 samples after the supply ramp.
      - serious
      - ref_master drives the bus from a 5x mirror of the master. The power-up row counts from the first sample after the ramp and allows 10 samples.
-     - ``power_up`` at every corner, printing vrn against time.
+     - The ``power_up`` row at every corner, and ``make power-up`` printing vrn against time.
    * - R7
      - An NMOS S1 with its gate at 1.7 V has 0.07 to 0.13 V of overdrive at a 0.8 V node at ss, while an NMOS Gm pair needs its gates at 0.71 to 0.94 V.
      - serious
@@ -166,7 +166,7 @@ The first converter missed its matching, noise, settling and power budgets by wi
      - About 33 pF on vrp with a 40 uS diode gives 0.8 us, so the reference takes 3.8 us to reach 1 %.
      - minor
      - The rebuilt ref_master drives vrp with a leg of 64 uA (sixteen slave sources), because the pfet diode at gm/Id 5 needs 1.49 V of Vsg at ss and leaves no room for a cascode. It draws about 98 uA in all, against about 32 uA for the first cut.
-     - ``power_up`` and ``ref_power_up`` at ss, printing the bus against time.
+     - ``make power-up`` and ``ref_power_up`` at ss, printing the bus against time.
    * - R22
      - Holder and copy units of different sizes make the gain of two a ratio of unlike devices.
      - minor

@@ -128,6 +128,13 @@ def sndr_db(codes, signal_bin):
     return 10 * math.log10(signal / noise)
 
 
+def start_up_errors(pairs, ramp_end, full_scale=FULL_SCALE):
+    """Code errors of the samples taken after the supply ramp."""
+    # a sample without a valid code counts as wrong
+    return [code - ideal_code(current, full_scale) if valid else 2 ** BITS
+            for instant, current, code, valid in pairs if instant > ramp_end]
+
+
 def settle_count(errors, tolerance=1):
     """Samples before the first one after which every code is within tolerance."""
     if not errors:

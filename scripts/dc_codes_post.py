@@ -3,7 +3,8 @@ import argparse
 import os
 import sys
 
-from adcmeas import MeasurementError, code_errors, ideal_code, read_wrdata, sample_codes, worst_magnitude
+from adcmeas import (MeasurementError, code_errors, ideal_code, read_wrdata, sample_codes, settle_count,
+                     start_up_errors, worst_magnitude)
 
 COLUMNS = ["time", "phi2", "clk", "iin", "valid"] + [f"c{position}" for position in range(7)]
 
@@ -15,6 +16,7 @@ def main():
     parser.add_argument("--skip", type=int, default=0)
     parser.add_argument("--count", type=int, required=True)
     parser.add_argument("--latency", type=int, default=5)
+    parser.add_argument("--ramp-end", type=float, help="end of the supply ramp, s; also count the start-up samples")
     arguments = parser.parse_args()
 
     # pair inputs with codes
@@ -35,6 +37,15 @@ def main():
         print(f"{instant * 1e6:8.3f} {current * 1e9:9.1f} {ideal_code(current):5d} {code:5d} {error:5d}")
     print(f"samples = {len(judged)}")
     print(f"max_code_error_lsb = {worst}")
+
+    # count the start-up samples up to the last judged one
+    if arguments.ramp_end is not None:
+        start_up = start_up_errors(pairs[:arguments.skip + arguments.count], arguments.ramp_end)
+        print("errors after the ramp: " + " ".join(str(error) for error in start_up))
+        try:
+            print(f"settle_samples = {settle_count(start_up)}")
+        except MeasurementError as error:
+            print(f"dc_codes_post: no settle_samples, {error}")
     return 0
 
 

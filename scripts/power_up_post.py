@@ -3,7 +3,7 @@ import argparse
 import os
 import sys
 
-from adcmeas import MeasurementError, ideal_code, read_wrdata, sample_codes, settle_count
+from adcmeas import MeasurementError, read_wrdata, sample_codes, settle_count, start_up_errors
 
 COLUMNS = ["time", "phi2", "clk", "iin", "valid"] + [f"c{position}" for position in range(7)]
 
@@ -19,11 +19,9 @@ def main():
     # count samples from the first one after the ramp
     try:
         pairs = sample_codes(read_wrdata(arguments.data, COLUMNS), arguments.vdd)
-        after = [pair for pair in pairs if pair[0] > arguments.ramp_end]
-        if len(after) < arguments.minimum:
-            raise MeasurementError(f"{len(after)} samples after the ramp, {arguments.minimum} needed")
-        # a sample without a valid code counts as wrong
-        errors = [code - ideal_code(current) if valid else 2 ** 7 for _, current, code, valid in after]
+        errors = start_up_errors(pairs, arguments.ramp_end)
+        if len(errors) < arguments.minimum:
+            raise MeasurementError(f"{len(errors)} samples after the ramp, {arguments.minimum} needed")
         settled = settle_count(errors)
     except MeasurementError as error:
         print(f"power_up_post: {error}", file=sys.stderr)

@@ -163,6 +163,49 @@ def test_settle_count_fails_when_never_settled():
         adcmeas.settle_count([])
 
 
+def test_dc_codes_post_counts_start_up_to_the_last_judged_code(tmp_path):
+    held, staircase = [20] * 6, [40, 60, 80, 100]
+    inputs = centres(held + staircase)
+    shown = [127, 0, 24, 20, 20, 20] + staircase
+    path = tmp_path / "dc_codes.dat"
+    write_record(path, inputs, shown)
+    script = "dc_codes_post.py"
+    window = ["--skip", "6", "--count", "4"]
+    result = run_script(script, "--data", str(path), *window, "--ramp-end", "0")
+    assert result.returncode == 0, result.stderr
+    assert "max_code_error_lsb = 0" in result.stdout
+    assert "settle_samples = 3" in result.stdout
+    # the first two samples fall before a ramp that ends at 1.1 us
+    result = run_script(script, "--data", str(path), *window, "--ramp-end", "1.1e-6")
+    assert "settle_samples = 1" in result.stdout
+    # no ramp end, no count
+    result = run_script(script, "--data", str(path), *window)
+    assert "settle_samples" not in result.stdout
+
+
+@pytest.mark.parametrize("wrong, expected", [(6, 7), (8, 9)])
+def test_dc_codes_post_counts_past_a_late_staircase_error(tmp_path, wrong, expected):
+    codes = [20] * 6 + [40, 60, 80, 100]
+    shown = list(codes)
+    shown[wrong] -= 2
+    path = tmp_path / "dc_codes.dat"
+    write_record(path, centres(codes), shown)
+    result = run_script("dc_codes_post.py", "--data", str(path), "--skip", "6", "--count", "4", "--ramp-end", "0")
+    assert result.returncode == 0, result.stderr
+    assert "max_code_error_lsb = 2" in result.stdout
+    assert f"settle_samples = {expected}" in result.stdout
+
+
+def test_dc_codes_post_gives_no_count_when_the_last_code_is_wrong(tmp_path):
+    codes = [20] * 6 + [40, 60, 80, 100]
+    path = tmp_path / "dc_codes.dat"
+    write_record(path, centres(codes), codes[:-1] + [103])
+    result = run_script("dc_codes_post.py", "--data", str(path), "--skip", "6", "--count", "4", "--ramp-end", "0")
+    assert result.returncode == 0, result.stderr
+    assert "max_code_error_lsb = 3" in result.stdout
+    assert "settle_samples =" not in result.stdout
+
+
 def test_tone_post_known_answer_and_bad_input(tmp_path):
     count, tone = 32, 15
     phase = 2 * math.pi * tone * np.arange(count) / count + 0.3
