@@ -19,14 +19,14 @@ This IP digitizes a differential sensor current of ±8 µA full scale (1 LSB = 1
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), with junction areas and estimated wire loads. The figures come from `signoff run signoff/adc.toml` of commit 7c9cdd7 on 2026-12-21, in a clean clone with an empty HOME. The converter uses the rebuilt pre_csh, csha and reference pairs, and every csha now has a start-up kick, so the whole converter starts within 7 samples of the end of a 1 µs supply ramp at every corner (`doc/failures/csha-sink-gate-start-up.md`).
+Every figure below is from the schematic (no block is drawn yet), with junction areas and estimated wire loads. The figures come from `signoff run signoff/adc.toml` of commit 7c9cdd7 on 2026-12-21, in a clean clone with an empty HOME. The converter uses the rebuilt pre_csh, csha and reference pairs, and every csha now has a start-up kick, so with the input at the centre of code 90 the whole converter starts within 7 samples of the end of a 1 µs supply ramp at every corner (`doc/failures/csha-sink-gate-start-up.md`). The power_up row is now read from the dc_codes run, and its figures come from `signoff sim signoff/adc.toml dc_codes` of commit 6f9c3e8 at the three corners.
 
 | row | limit | tt | ss, 1.7 V, -10 C | ff, 1.9 V, 70 C | status |
 |---|---|---|---|---|---|
 | dc_codes: worst code error of 24 DC inputs | at most 1 LSB | 1 | 2 | 1 | not met at ss |
 | tone_tt: SNDR, 937.5 kHz full-scale tone, 32 samples | at least 40 dB | 46.46 | | | met |
 | power, from the dc_codes transient | at most 1.6 mW | 1.70 | | | not met |
-| power_up: samples after a 1 µs supply ramp until every code is within 1 LSB | at most 10 | 4 | 7 | 2 | met |
+| power_up, dc_codes run: samples after a 1 µs supply ramp, first input held, until every later code is within 1 LSB | at most 10 | 8 | none | 8 | not met at ss: full-scale inputs read 2 LSB off |
 | csha_gain_error | within 0.6 % | -0.096 | -0.100 | -0.080 | met |
 | front_noise, .noise estimate | at most 30 nA rms | 34.0 | 33.5 | 35.8 | not met |
 | ccmp_offset, 40 seeds, 3 sigma, long-device bench sender | within 31 nA | -17.9 to +15.9 | -18.4 to +16.2 (39 seeds) | -14.2 to +12.4 | not met: fails to resolve in some samples with its real sender |
@@ -55,6 +55,8 @@ The rows that are not met, and the parts of the specification that are not built
 ### Run time
 
 In the sign-off run of 7c9cdd7, with eight runs sharing the machine, the decks that print ngspice's run statistics took: dc_codes 1700 s a run on average (three runs, 1710 s at tt), power_up 1337 s (three), tone 2111 s (one), ccmp_offset 63 s a run on average over 120 runs, 126 minutes in all with the 8 minute time-out of the stalled seed, ccmp_dflip 240 s, ccmp_offset_known 88 s and ccmp_offset_known_swapped 91 s. These elapsed times, read from ngspice's own statistics with one run a core, add up to about 334 minutes, over twice the 150 CPU minutes that CI aims at; the loop, noise, gain and speed benches print no statistics and are not counted. The converter runs are slower than before the csha start-up kick because the csha now run from the start of each transient. The kicks' vbl diodes return to kickn; a return through a W=2 nfet took 2.8 times the Newton iterations over the converter's first 3.5 us, and at ff_1v9_70 the converter's first 3.5 us take 14633 iterations against 39007 on the tree of 15460ea (`doc/failures/csha-sink-gate-start-up.md`).
+
+The power_up row is now read from the dc_codes run, and the power_up deck is a record (`make power-up`), so a sign-off makes three whole-converter runs fewer than the run of 7c9cdd7.
 
 The older table below gives the CPU time of one run of each long bench before that change. The sign-off column is from the sign-off run of afd9dfc, in which eight runs shared the machine. The other two columns are `signoff sim` runs at tt (and ss_1v7_m10 where named) with two runs sharing the machine, first of the decks of 809ad5d and then of the decks of 3992249, so compare those two with each other. The 809ad5d figures of ccmp_offset_known and ccmp_dflip are from ngspice on the same composed decks.
 
@@ -102,6 +104,7 @@ Longer runs that CI does not make are make targets, and their results are record
 | target | what it runs | record |
 |---|---|---|
 | `make mc-front` | pre_csh with CSHA 1 over 40 mismatch seeds at typical | `doc/monte-carlo-front.md` |
+| `make power-up` | whole converter from the supply ramp at the centre of code 90, with the bias bus against time | none yet |
 | `make ccmp-op` | comparator operating point at ss, 1.7 V, -10 C | `doc/ccmp-operating-point.md` |
 
 ## Blocks

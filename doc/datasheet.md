@@ -46,6 +46,7 @@ Both plots were made by `scripts/plot_datasheet.py` from the tt runs of dc_codes
 - The pre-sample/hold distorts at 937.5 kHz (HD3 of -46 to -51 dBc against the -55 dBc budget).
 - The front-end noise estimate is 33 to 36 nA rms, above its 30 nA limit.
 - With mismatch, the converter was seen to miss codes at mid-scale, because the stage 1 residue offset is far above the 31 nA that the DNL needs.
-- The converter starts within 7 samples of the end of a 1 µs supply ramp at every corner, and the tone gives 46.46 dB SNDR at tt.
+- With the input at the centre of code 90, the converter starts within 7 samples of the end of a 1 µs supply ramp at every corner. With -7.69 uA held from the ramp it takes 8 samples at tt and at ff, 1.9 V, 70 C, and at ss, 1.7 V, -10 C that input still reads 2 LSB off.
+- The tone gives 46.46 dB SNDR at tt.
 - With mismatch in its sender, the comparator was seen not to resolve small inputs in some samples at every corner.
 - The comparator's speed, every feedback loop and the CSHA gain meet their rows. The tables are in the README.
