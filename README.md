@@ -54,6 +54,8 @@ The rows that are not met, and the parts of the specification that are not built
 
 ### Run time
 
+A clean-clone `.ci/run` of commit c0b6310 with an empty HOME, with no other simulation on the machine, took 18.5 minutes of wall time on 8 cores and ended in SIGNOFF OPEN with every failing item in `signoff/pending`. Its decks that print ngspice's run statistics took 109 minutes in all: dc_codes 2005 s over three runs (683 s at tt), tone 785 s, ccmp_offset 3220 s over 119 runs and the 8 minute time-out of seed 16 at ss, ccmp_dflip 300 s, ccmp_offset_known 127 s and ccmp_offset_known_swapped 117 s. The loop, noise, gain and speed benches print no statistics and are not counted. Each whole-converter run took less than half of its time in the sign-off run of 7c9cdd7 on the same cells, and the cause of that difference was not examined.
+
 In the sign-off run of 7c9cdd7, with eight runs sharing the machine, the decks that print ngspice's run statistics took: dc_codes 1700 s a run on average (three runs, 1710 s at tt), power_up 1337 s (three), tone 2111 s (one), ccmp_offset 63 s a run on average over 120 runs, 126 minutes in all with the 8 minute time-out of the stalled seed, ccmp_dflip 240 s, ccmp_offset_known 88 s and ccmp_offset_known_swapped 91 s. These elapsed times, read from ngspice's own statistics with one run a core, add up to about 334 minutes, over twice the 150 CPU minutes that CI aims at; the loop, noise, gain and speed benches print no statistics and are not counted. The converter runs are slower than before the csha start-up kick because the csha now run from the start of each transient. The kicks' vbl diodes return to kickn; a return through a W=2 nfet took 2.8 times the Newton iterations over the converter's first 3.5 us, and at ff_1v9_70 the converter's first 3.5 us take 14633 iterations against 39007 on the tree of 15460ea (`doc/failures/csha-sink-gate-start-up.md`).
 
 The power_up row is now read from the dc_codes run, and the power_up deck is a record (`make power-up`), so a sign-off makes three whole-converter runs fewer than the run of 7c9cdd7.
@@ -93,7 +95,7 @@ Run the Python tests alone, in about 10 seconds, as the quick check:
 
     make test
 
-Set up a fresh machine, run the Python tests and then `signoff run` on every configuration in `signoff/`, in about 55 minutes on 8 cores:
+Set up a fresh machine, run the Python tests and then `signoff run` on every configuration in `signoff/`, in about 20 minutes on 8 cores with no other simulation on the machine:
 
     make setup check
 
