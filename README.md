@@ -54,7 +54,23 @@ The rows that are not met, and the parts of the specification that are not built
 
 ### Run time
 
-A clean-clone `.ci/run` of commit c0b6310 with an empty HOME, with no other simulation on the machine, took 18.5 minutes of wall time on 8 cores and ended in SIGNOFF OPEN with every failing item in `signoff/pending`. Its decks that print ngspice's run statistics took 109 minutes in all: dc_codes 2005 s over three runs (683 s at tt), tone 785 s, ccmp_offset 3220 s over 119 runs and the 8 minute time-out of seed 16 at ss, ccmp_dflip 300 s, ccmp_offset_known 127 s and ccmp_offset_known_swapped 117 s. The loop, noise, gain and speed benches print no statistics and are not counted. Each whole-converter run took less than half of its time in the sign-off run of 7c9cdd7 on the same cells, and the cause of that difference was not examined.
+The table below is from the clean-clone `.ci/run` of commit be87c2d with an empty HOME and no other simulation on the machine. The sign-off ran eight simulations at a time on 8 cores, took 21 minutes of wall time and ended in SIGNOFF OPEN. Each figure is the sum over a bench's runs of the time from the start of a run to the last write of its log, which agrees within 1 % with ngspice's own statistics where a deck prints them.
+
+| bench | runs | time |
+|---|---|---|
+| ccmp_offset | 120 | 3512 s over 119 runs (49 s at most), and 480 s for the time-out of seed 16 at ss |
+| dc_codes, with the power and power_up rows | 3 | 2283 s (786 s at tt) |
+| tone | 1 | 936 s |
+| ccmp_speed | 3 | 476 s |
+| ccmp_dflip | 3 | 348 s |
+| pre_csh_hd3 | 3 | 318 s |
+| csha_gain | 3 | 314 s |
+| ccmp_offset_known, ccmp_offset_known_swapped | 3 each | 142 s, 124 s |
+| align_flow | 1 | 91 s |
+| az_loop, cm_loop, sample_loop, front_noise, planted faults | | 74 s in all |
+| whole sign-off | | about 152 min, over the 150 CPU-minute target |
+
+The run of c0b6310 before it, with the same cells and benches, took 18.5 minutes of wall time, with 683 s for dc_codes at tt. Each whole-converter run took less than half of its time in the sign-off run of 7c9cdd7 on the same cells, and the cause of that difference was not examined.
 
 In the sign-off run of 7c9cdd7, with eight runs sharing the machine, the decks that print ngspice's run statistics took: dc_codes 1700 s a run on average (three runs, 1710 s at tt), power_up 1337 s (three), tone 2111 s (one), ccmp_offset 63 s a run on average over 120 runs, 126 minutes in all with the 8 minute time-out of the stalled seed, ccmp_dflip 240 s, ccmp_offset_known 88 s and ccmp_offset_known_swapped 91 s. These elapsed times, read from ngspice's own statistics with one run a core, add up to about 334 minutes, over twice the 150 CPU minutes that CI aims at; the loop, noise, gain and speed benches print no statistics and are not counted. The converter runs are slower than before the csha start-up kick because the csha now run from the start of each transient. The kicks' vbl diodes return to kickn; a return through a W=2 nfet took 2.8 times the Newton iterations over the converter's first 3.5 us, and at ff_1v9_70 the converter's first 3.5 us take 14633 iterations against 39007 on the tree of 15460ea (`doc/failures/csha-sink-gate-start-up.md`).
 
